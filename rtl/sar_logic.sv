@@ -37,6 +37,8 @@ module sar_logic (
   logic       load_clk;
 
   // RESET RELEASE
+  // The release pipe runs on the gated clock, which is not stopped in reset
+  // because slow_mode clears and opens the gate.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
@@ -45,9 +47,9 @@ module sar_logic (
 
   // FREE-RUNNING CLOCK DOMAIN
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n)         divider <= '0;
+    if (!rst_sync_n)          divider <= '0;
     else if (divider == 3'd4) divider <= '0;
-    else                     divider <= divider + 3'd1;
+    else                      divider <= divider + 3'd1;
 
   assign tick = (divider == 3'd4);
 

@@ -17,12 +17,14 @@ yosys abc -liberty $liberty
 yosys opt_clean -purge
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys check -assert
+yosys hierarchy -top sar_logic -purge_lib
 
 # REPORT AND WRITE
 yosys tee -o $out/sar_logic_stat.txt stat -liberty $liberty
 yosys select sar_logic
 yosys write_verilog -noattr -selected $out/sar_logic_netlist.v
 yosys select -clear
+yosys logger -nowarn {Ignoring boxed module}
 yosys write_spice -big_endian -pos VDD -neg VSS $out/sar_logic_yosys.spice
 
 # write_spice connects cell pins in the order of the Liberty-derived ports,

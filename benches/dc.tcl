@@ -1,0 +1,356 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/dc.tcl fast|slow
+
+set root [pwd]
+source [file join $root tools endpoint.tcl]
+source [file join $root tools power.tcl]
+
+set mode [lindex $argv 0]
+switch -- $mode {
+    fast { set codes {27 165 304 442 581 719 858 996}; set slow 0; set period_ns 200.0; set per_run 2 }
+    slow { set codes {27 350 673 996}; set slow 1; set period_ns 1000.0; set per_run 1 }
+    default { puts stderr "usage: dc.tcl fast|slow"; exit 2 }
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_VCM} {
+    if {![info exists env($name)]} {
+        puts stderr "dc: $name is not set"
+        exit 2
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+set vcm $env(SIGNOFF_VCM)
+set directory $env(SIGNOFF_DIR)
+set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+set lsb_ideal [expr {2.0 * $env(SIGNOFF_VREF) / 1024}]
+
+# POWER-UP
+# Every deck starts from zero with uic and ramps its supplies, because the held top
+# plates have no DC path and the operating point fails on them.
+
+# CLOCK AND RESET
+# RST_N rises 4 ns after a CLK rising edge. The logic starts tracking on the gated clock
+# edge first_track_cycle CLK cycles later, and the input steps just before that edge.
+set clock_ns [expr {1000.0 / 60.0}]
+set release_cycle 6
+set release_ns [expr {$release_cycle * $clock_ns + 4.0}]
+set first_track_cycle 3
+set first_track_ns [expr {($release_cycle + $first_track_cycle) * $clock_ns}]
+
+proc run_decks {decks} {
+    global directory
+    set channels {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        set channel [open [list |ngspice -b [file join $directory $deck] -o [file join $directory $log] 2>@1] r]
+        lappend channels $channel $deck
+    }
+    set failed {}
+    foreach {channel deck} $channels {
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed $deck
+        }
+    }
+    return $failed
+}
+
+proc read_log {deck} {
+    global directory
+    set handle [open [file join $directory [file rootname $deck].log] r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{Timestep too small} {[Ee]rror}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "dc: $deck: $line"
+        }
+    }
+    return $text
+}
+
+proc value {text name deck} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number] || ![string is double -strict $number]} {
+        error "dc: $deck printed no $name"
+    }
+    return $number
+}
+
+proc header {} {
+    global env stdcells
+    return "* dc bench
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $stdcells
+"
+}
+
+proc write_file {name text} {
+    global directory
+    set handle [open [file join $directory $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# BLOCK RUN: TWO CODE EDGES
+# Samplers, DAC and comparator alone, with the DAC set as for the last comparison of
+# code_low - 1 and code_high - 1. Bisection on the differential input finds where the
+# decision flips, which is where the code steps to code_low and code_high.
+set code_low [lindex $codes 0]
+set code_high [lindex $codes end]
+set steps 10
+set span_lsb 16.0
+
+proc edge_deck {code} {
+    global vdd vcm lsb_ideal steps span_lsb
+    set state [expr {$code - 1}]
+    set text [header]
+    append text "
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvref vref_src 0 pwl(0 0 2n {vref})
+vvcm vcm_src 0 pwl(0 0 2n {vcm})
+rref vref_src vref 50
+rcm vcm_src vcm 50
+xdecap 0 vref vcm ref_decap
+.param vd=0
+vinp inp_src 0 {vcm + vd / 2}
+vinn inn_src 0 {vcm - vd / 2}
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+xsample_p vdd 0 track inp inn top_p bootstrap_switch
+xsample_n vdd 0 track inn inp top_n bootstrap_switch
+xwire_top_p top_p 0 cparasitic c=25f
+xwire_top_n top_n 0 cparasitic c=25f
+xcompare vdd 0 cmp_clk top_p top_n cmp_p cmp_n comparator
+xload_p cmp_p_load cmp_p vdd 0 sg13g2_inv_1
+xload_n cmp_n_load cmp_n vdd 0 sg13g2_inv_1
+
+vtrack track_src 0 pwl(0 0 30n 0 30.5n {vdd} 55n {vdd} 55.5n 0)
+rtrack track_src track_b 50
+xtrack_1 track_n track_b vdd 0 sg13g2_inv_1
+xtrack_2 track track_n vdd 0 sg13g2_inv_4
+vclock clock_src 0 pwl(0 {vdd} 66n {vdd} 66.5n 0 75n 0 75.5n {vdd})
+rclock clock_src clock_b 50
+xclock cmp_clk clock_b vdd 0 sg13g2_inv_2
+vset set_src 0 pwl(0 {vdd} 57n {vdd} 57.5n 0)
+rset set_src set_b 50
+xset set set_b vdd 0 sg13g2_inv_1
+"
+    # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
+    set up_p {}
+    set dn_p {}
+    set up_n {}
+    set dn_n {}
+    for {set k 8} {$k >= 0} {incr k -1} {
+        set bit [expr {($state >> ($k + 1)) & 1}]
+        if {$bit} {
+            lappend dn_p set; lappend up_p 0
+        } else {
+            lappend dn_p 0; lappend up_p set
+        }
+    }
+    set up_n [lreplace $dn_p end end 0]
+    set dn_n [lreplace $up_p end end 0]
+    append text "xdac_p vdd 0 vref vcm top_p $up_p $dn_p cdac_side\n"
+    append text "xdac_n vdd 0 vref vcm top_n $up_n $dn_n cdac_side\n"
+
+    set centre [expr {($code - 512) * $lsb_ideal}]
+    set low [expr {$centre - $span_lsb * $lsb_ideal}]
+    set high [expr {$centre + $span_lsb * $lsb_ideal}]
+    append text "
+.tran 0.1n 70n uic
+.save v(cmp_p) v(cmp_n)
+.control
+let low = $low
+let high = $high
+let count = 0
+while count < $steps
+  let middle = (low + high) / 2
+  alterparam vd = \$&middle
+  reset
+  run
+  meas tran decision find v(cmp_p) at=69n
+  meas tran other find v(cmp_n) at=69n
+  if abs(decision - other) < [expr {0.5 * $vdd}]
+    echo unresolved decision at vd = \$&middle
+    quit 1
+  end
+  if decision > other
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let edge = (low + high) / 2
+echo edge = \$&edge
+echo first = $low
+echo last = $high
+.endc
+.end
+"
+    return $text
+}
+
+write_file edge_low.sp [edge_deck $code_low]
+write_file edge_high.sp [edge_deck $code_high]
+set failed [run_decks {edge_low.sp edge_high.sp}]
+if {[llength $failed]} {
+    puts stderr "dc: block run failed: $failed"
+    exit 1
+}
+foreach deck {edge_low.sp edge_high.sp} name {low high} {
+    set text [read_log $deck]
+    set edge($name) [value $text edge $deck]
+    set first [value $text first $deck]
+    set last [value $text last $deck]
+    if {abs($edge($name) - $first) < 0.1 * $lsb_ideal || abs($edge($name) - $last) < 0.1 * $lsb_ideal} {
+        puts stderr "dc: $deck: the edge lies at the end of its search range"
+        exit 1
+    }
+}
+set inputs [endpoint::centres $edge(low) $code_low $edge(high) $code_high $codes]
+set gain [expr {($code_high - $code_low) * $lsb_ideal / ($edge(high) - $edge(low))}]
+set offset_lsb [expr {$code_low - 512 - $edge(low) / $lsb_ideal * $gain}]
+puts [format "gain = %.5f" $gain]
+puts [format "offset_lsb = %.3f" $offset_lsb]
+
+# CONVERSIONS
+proc conversion_deck {inputs power_file} {
+    global vdd vcm slow release_ns first_track_ns period_ns per_run
+    set text [header]
+    append text ".include [file join [pwd] build logic sar_logic.spice]
+.include [file join [pwd] spice sar_adc.spice]
+
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvref vref_src 0 pwl(0 0 2n {vref})
+vvcm vcm_src 0 pwl(0 0 2n {vcm})
+rref vref_src vref 50
+rcm vcm_src vcm 50
+vclock clock_src 0 pulse(0 {vdd} 0 0.5n 0.5n 7.8333n 16.6667n)
+rclock clock_src clock 50
+vreset reset_src 0 pwl(0 0 ${release_ns}n 0 [expr {$release_ns + 0.5}]n {vdd})
+rreset reset_src reset_n 50
+vslow slow_src 0 [expr {$slow ? "{vdd}" : 0}]
+rslow slow_src slow 50
+"
+    # input steps just before each tracking phase
+    set points_p "0 [expr {$vcm + [lindex $inputs 0] / 2}]"
+    set points_n "0 [expr {$vcm - [lindex $inputs 0] / 2}]"
+    for {set k 1} {$k < [llength $inputs]} {incr k} {
+        set t [expr {$first_track_ns + $k * $period_ns - 3.0}]
+        set previous [lindex $inputs [expr {$k - 1}]]
+        set input [lindex $inputs $k]
+        append points_p " ${t}n [expr {$vcm + $previous / 2}] [expr {$t + 0.5}]n [expr {$vcm + $input / 2}]"
+        append points_n " ${t}n [expr {$vcm - $previous / 2}] [expr {$t + 0.5}]n [expr {$vcm - $input / 2}]"
+    }
+    append text "vinp inp_src 0 pwl($points_p)
+vinn inn_src 0 pwl($points_n)
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+xadc vdd 0 vref vcm inp inn clock reset_n slow
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid sar_adc
+"
+    foreach pin {dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid} {
+        append text "xload_$pin ${pin}_load $pin vdd 0 sg13g2_inv_1\n"
+    }
+    set count [llength $inputs]
+    set stop [expr {$first_track_ns + $count * $period_ns + 60.0}]
+    append text "
+.tran 0.1n ${stop}n uic
+.save v(vdd) i(vvdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)
++ v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
+.control
+run
+"
+    for {set k 1} {$k <= $count} {incr k} {
+        append text "meas tran track_$k when v(xadc.track)=[expr {$vdd / 2}] rise=$k\n"
+        append text "meas tran valid_$k when v(valid)=[expr {$vdd / 2}] rise=$k\n"
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            append text "meas tran bit_${k}_$bit find v(dout$bit) when v(valid)=[expr {$vdd / 2}] rise=$k\n"
+        }
+    }
+    append text "let vdd_current = -i(vvdd)
+let vref_current = (v(vref_src) - v(vref)) / 50
+let vcm_current = (v(vcm_src) - v(vcm)) / 50
+wrdata $power_file v(vdd) vdd_current v(vref) vref_current v(vcm) vcm_current
+.endc
+.end
+"
+    return $text
+}
+
+set decks {}
+set run 0
+for {set k 0} {$k < [llength $inputs]} {incr k $per_run} {
+    set deck run$run.sp
+    set power_file [file join $directory run$run.power.txt]
+    write_file $deck [conversion_deck [lrange $inputs $k [expr {$k + $per_run - 1}]] $power_file]
+    lappend decks $deck
+    incr run
+}
+set failed [run_decks $decks]
+if {[llength $failed]} {
+    puts stderr "dc: conversion runs failed: $failed"
+    exit 1
+}
+
+# CODES, LINEARITY AND POWER
+set measured {}
+set powers {}
+set run 0
+foreach deck $decks {
+    set text [read_log $deck]
+    set count [expr {min($per_run, [llength $inputs] - $run * $per_run)}]
+    for {set k 1} {$k <= $count} {incr k} {
+        set track($k) [expr {[value $text track_$k $deck] * 1e9}]
+        set code 0
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set level [value $text bit_${k}_$bit $deck]
+            if {abs($level - $vdd / 2) < 0.3 * $vdd} {
+                error "dc: $deck: DOUT$bit at $level V is no logic level"
+            }
+            if {$level > $vdd / 2} { incr code [expr {1 << $bit}] }
+        }
+        lappend measured $code
+    }
+
+    # the input must step inside the gap between conversions
+    if {abs($track(1) - $first_track_ns) > 2.0} {
+        error "dc: $deck: tracking starts at $track(1) ns, the input plan expects $first_track_ns ns"
+    }
+    for {set k 2} {$k <= $count} {incr k} {
+        set spacing [expr {$track($k) - $track([expr {$k - 1}])}]
+        if {abs($spacing - $period_ns) > 1.0} {
+            error "dc: $deck: conversions $spacing ns apart, not $period_ns"
+        }
+    }
+
+    set columns [power::read_wrdata [file join $directory [file rootname $deck].power.txt] 6]
+    set times [lindex $columns 0]
+    set from [expr {$track(1) * 1e-9}]
+    set to [expr {($track(1) + $count * $period_ns) * 1e-9}]
+    set total 0.0
+    foreach volts {1 5 9} amps {3 7 11} {
+        set total [expr {$total + [power::average $times [lindex $columns $volts] [lindex $columns $amps] $from $to]}]
+    }
+    lappend powers $total
+    incr run
+}
+
+lassign [endpoint::worst $inputs $measured] worst index
+set mean_power 0.0
+foreach p $powers { set mean_power [expr {$mean_power + $p / [llength $powers]}] }
+
+foreach input $inputs code $codes reading $measured {
+    puts [format "input %+.6f V  aimed at %4d  read %4d" $input $code $reading]
+}
+puts [format "endpoint_error_lsb = %.3f" $worst]
+puts [format "power_uw = %.2f" [expr {$mean_power * 1e6}]]
+set k 0
+foreach reading $measured {
+    puts "code_$k = $reading"
+    incr k
+}

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case
+and changed the plan. The last column names the test or run that covers it
+now. A later reading of the plan added two cases (R1 and R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - ss_cold, 1.08 V, -40 C: minimum-length VCM switches have a threshold
+       near the 0.58 V of gate drive, so the C8 step (whose charge returns
+       through the unmoved groups) settles with tau near 15 ns and the reset
+       to VCM near 30 ns.
+     - high
+     - VCM switches are NMOS with L = 0.5 um (10 kohm um at ss_cold against
+       71 at L = 0.13 um), 0.25 um of width per unit, scaled with the group.
+     - ``dac_settling`` bench at every corner (C8 step and reset to VCM);
+       ``dc_fast`` and ``dc_slow`` at ss_cold
+   * - DR2
+     - ff_hot, slow mode: an off sampling switch with its input near a rail
+       leaks 13 to 20 nA, 7.5 mV over 833 ns on 1.6 pF.
+     - high
+     - An always-off dummy of equal size from each top plate to the opposite
+       input turns the leak into common mode.
+     - ``sampler`` bench prints the held differential droop over 833 ns at
+       every corner; ``dc_slow`` at ff_hot
+   * - DR3
+     - A top-plate parasitic of 1 to 3% shrinks the DAC steps against the
+       sampled input, so a model without it reads the end codes up to
+       15 LSB off and clips a 2.0 Vpp tone.
+     - high
+     - The DC benches measure the gain at each corner in their block run and
+       print it. The model is not built yet; it will take Cp from the same
+       block run and set its tone 0.5 dB below the measured full scale.
+     - ``dc_fast`` and ``dc_slow`` print ``gain``; the model agreement rows
+       are pending
+   * - DR4
+     - ss_cold, 1.08 V: a minimum-length NMOS input pair sits below threshold
+       at 0.5 V and needs about 14 ns. An NMOS double tail resets its
+       outputs low, so a NAND latch on them loses the decision in reset.
+     - high
+     - Input pair at L = 0.5 um. The latch nodes drive inverters, and the
+       NAND SR latch sees active-low inputs that are high in reset.
+     - ``comparator`` row at 1.08 V on every corner; the bench prints a
+       figure only when both decisions survive the reset phase; planted
+       fault ``comparator_latch``
+   * - DR5
+     - A slow DC run of about 310 CLK periods takes 45 to 65 min.
+     - high
+     - No discarded conversion; each DC set is spread over up to four
+       parallel runs from reset, at reltol 1e-4.
+     - CPU times in the README; CI wall time
+   * - DR6
+     - An ideal quantiser with 8 evenly spaced inputs lies up to 0.86 LSB
+       from its endpoint line (0.67 LSB for 4 inputs).
+     - medium
+     - The DC benches find two code edges by bisection and place the inputs
+       at code centres.
+     - ``tests/test_endpoint.tcl`` (0.857 and 0.667 LSB off centre, under
+       0.1 LSB at centres); ``dc_fast`` and ``dc_slow``
+   * - DR7
+     - With the comparator clocked in every cycle, its reset edge falls on
+       the sampling edge and kicks about 0.4 LSB onto one top plate.
+     - medium
+     - The comparator clock gate is open only for cycles 2 to 11.
+     - logic reset test (no comparator clock edge while tracking);
+       ``dc_fast``
+   * - DR8
+     - A VALID flop on the gated clock stays high for five CLK periods in
+       slow mode.
+     - medium
+     - VALID comes from a flop on the free-running CLK.
+     - logic reset test (VALID one CLK cycle wide in both modes and across
+       a SLOW change)

@@ -1,0 +1,72 @@
+# bedrock-monitor-adc
+
+A 10-bit, two-speed SAR ADC hard macro on IHP SG13G2. It is the diagnostics
+monitor of an optical transceiver and converts laser bias, received power and
+die temperature. Fast mode runs at 5 MS/s and slow mode at 1 MS/s, both from a
+60 MHz clock. The input is 2.0 Vpp differential at a 0.5 V common mode
+(1 LSB = 1.95 mV), with a 1.0 V reference, on a 1.08 to 1.32 V supply from
+-40 to 85 C.
+
+Both inputs are sampled on the top plates of two arrays of 256 cap_cmim units.
+The DAC switches tri-level (Vcm-based): every bottom plate starts at VCM and
+each step moves one group to VREF on one side and to ground on the other, so
+the top-plate common mode stays at 0.5 V for the whole conversion. The last
+step moves a single unit on one side only, which gives 10 bits from 256 units.
+
+```
+ VINP ──[bootstrap_switch]──┬── top_p ──[cdac_side P]── VREF / VCM / VSS
+                            │      │
+                            │   [comparator]── cmp_p ──┐
+                            │      │                   │
+ VINN ──[bootstrap_switch]──┴── top_n ──[cdac_side N]  │
+                                                       │
+ CLK, RST_N, SLOW ──────────────[sar_logic]◄───────────┘
+                                  │  track, cmp_clk, up[8:0], dn[8:0]
+                                  └─► DOUT[9:0], VALID
+ VREF, VCM ──[ref_decap]
+```
+
+## Results
+
+<!-- results begin -->
+<!-- results end -->
+
+Only `SIGNOFF PASS` from `signoff run` is signed off. The rows still open are
+listed in `signoff/pending`, each with its reason, and CI prints them.
+
+## Blocks
+
+| block | form | file |
+|---|---|---|
+| `sar_adc` | SPICE top level | `spice/sar_adc.spice` |
+| `bootstrap_switch` | xschem | `xschem/bootstrap_switch.sch` |
+| `comparator` | xschem | `xschem/comparator.sch` |
+| `cdac_side` | xschem, written by `tools/gen_cdac_side.tcl` | `xschem/cdac_side.sch` |
+| `ref_decap` | xschem | `xschem/ref_decap.sch` |
+| `sar_logic` | SystemVerilog on sg13g2_stdcell | `rtl/sar_logic.sv` |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| VREF | in | 1.0 V DAC reference |
+| VCM | in | 0.5 V bottom-plate common mode |
+| VINP, VINN | in | 0 to 1.0 V each |
+| CLK | in | 60 MHz |
+| RST_N | in | asynchronous reset, released synchronously |
+| SLOW | in | 0 for 5 MS/s, 1 for 1 MS/s, taken at a conversion boundary |
+| DOUT[9:0] | out | offset binary, 512 at 0 V differential |
+| VALID | out | one CLK cycle high when DOUT is new |
+
+## Use
+
+The project needs the `signoff` command, ngspice, xschem, Yosys, Icarus
+Verilog, Tcl with tcllib and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+```
+make          # netlists, logic, and one typical-corner conversion run
+make check    # tests, then signoff run on each configuration in signoff/
+```
+
+`make sweep` runs the DAC settling bench at every corner outside CI.
