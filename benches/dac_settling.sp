@@ -15,18 +15,23 @@ xdecap 0 vref vcm ref_decap
 xdac vdd 0 vref vcm top 0 0 0 0 0 0 0 0 0 dn8 0 0 0 0 0 0 0 0 cdac_side
 xwire top 0 cparasitic c=25f
 
-* top plate held at VCM while tracking
-vtrk trk_src 0 pwl(0 {vdd} 80n {vdd} 80.5n 0 160n 0 160.5n {vdd})
-rtrk trk_src trk 50
-xtrk top trk vcm_top 0 sg13_lv_nmos w=20u l=0.13u ng=10
-vtop vcm_top 0 {vcm}
+* TOP PLATE THROUGH THE SAMPLER
+* The input sits at VCM through 50 ohm, so the top plate tracks VCM while the switch is on.
+vtrk trk_src 0 pwl(0 0 20n 0 20.5n {vdd} 80n {vdd} 80.5n 0 160n 0 160.5n {vdd})
+rtrk trk_src trk_b 50
+xtrk trk_n trk_b vdd 0 sg13g2_inv_1
+xtrk_buffer trk trk_n vdd 0 sg13g2_inv_4
+vin in_src 0 {vcm}
+rin in_src in 50
+xswitch vdd 0 trk in in top bootstrap_switch
 
 * group 8 request from a logic output
 vdn dn_src 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 165n 0 165.5n {vdd})
 rdn dn_src dn_b 50
 xinv dn8 dn_b vdd 0 sg13g2_inv_2
 
-.tran 20p 250n
+.tran 50p 250n
+.ic v(top)={vcm}
 .save v(top) v(dn8) v(xdac.bot8) v(vcm)
 .control
 run

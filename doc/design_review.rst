@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case
 and changed the plan. The last column names the test or run that covers it
-now. A later reading of the plan added two cases (R1 and R2).
+now. A later reading of the plan added two cases (R1 and R2), which were
+simulated where the design allows.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +82,31 @@ now. A later reading of the plan added two cases (R1 and R2).
      - VALID comes from a flop on the free-running CLK.
      - logic reset test (VALID one CLK cycle wide in both modes and across
        a SLOW change)
+   * - R1
+     - ff_hot, slow mode, VINP 0.025 V and VINN 0.975 V: after the sample
+       each cross-coupled dummy has 0.95 V across it until C8 moves, and a
+       Vth mismatch of the dummy against the switch spoils the cancellation
+       later in the conversion.
+     - high
+     - Held as planned for now. The 2 um switch leaks 1.8 nA at 0.95 V and
+       85 C, not the 10 to 20 nA of a 3 to 5 um switch, so the first 83 ns
+       cost about 0.2 mV. With the DAC switching as in a conversion, the
+       leakage error over 833 ns is 0.28 mV on matched devices and at most
+       0.57 mV over 8 mismatch samples. With the DAC held at VCM for the
+       whole 833 ns the droop is 2.0 mV, which no conversion sees. A
+       stacked switch (two 4 um devices in series, and the same for the
+       dummy) was tried and only lowered that droop to 1.7 mV, because this
+       kit's lv NMOS shows little DIBL.
+     - own row ``held_leakage`` (``leakage`` bench, ff_hot, 8 mismatch
+       samples, 1 mV); ``sampler`` prints the droop with the DAC at VCM
+   * - R2
+     - Layout edge and strap differences leave C8 0.35% light on both
+       sides. Codes 511 and 512 are then 0.1 LSB wide, while a model with
+       ideal group weights and random mismatch reports nearly full DNL
+       yield, and the DC rows still pass.
+     - high
+     - Not built yet. The model will take the settled step of every DAC
+       group, measured on the extracted array at each corner, as its group
+       weights, and draw the random mismatch around them.
+     - pending: ``model_dnl_yield``, drawn ``cdac_side``, and the group
+       weight measurement

@@ -58,7 +58,9 @@ foreach side {UP DN} {
 }
 set y -400
 foreach port $ports {
-    emit "C {iopin.sym} -600 $y 0 0 {name=p[incr ::pins] lab=$port}"
+    # supplies and the top plate are io, the switch controls inputs
+    set pin [expr {[regexp {^(UP|DN)} $port] ? "ipin.sym" : "iopin.sym"}]
+    emit "C {$pin} -600 $y 0 0 {name=p[incr ::pins] lab=$port}"
     incr y 20
 }
 

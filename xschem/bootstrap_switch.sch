@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -480 2 0 {name=l1 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -20 -450 0 0 {name=l2 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 -420 2 0 {name=l3 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 20 -450 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {2u: 78 dB SFDR at ss_cold, leaks 1 nA at ff_hot} -60 -400 0 0 0.2 0.2 {}
+T {2u: 78 dB SFDR at ss_cold, 1.8 nA off at 0.95 V, ff_hot} -60 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -450 0 0 {name=Mdummy l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -480 2 0 {name=l5 sig_type=std_logic lab=TOP}
 C {devices/lab_pin.sym} 280 -450 0 0 {name=l6 sig_type=std_logic lab=VSS}
