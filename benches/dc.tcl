@@ -32,7 +32,7 @@ set lsb_ideal [expr {2.0 * $env(SIGNOFF_VREF) / 1024}]
 # RST_N rises 4 ns after a CLK rising edge. The logic starts tracking on the gated clock
 # edge first_track_cycle CLK cycles later, and the input steps just before that edge.
 set clock_ns [expr {1000.0 / 60.0}]
-set release_cycle 6
+set release_cycle 2
 set release_ns [expr {$release_cycle * $clock_ns + 4.0}]
 set first_track_cycle 3
 set first_track_ns [expr {($release_cycle + $first_track_cycle) * $clock_ns}]
@@ -257,7 +257,7 @@ xadc vdd 0 vref vcm inp inn clock reset_n slow
         append text "xload_$pin ${pin}_load $pin vdd 0 sg13g2_inv_1\n"
     }
     set count [llength $inputs]
-    set stop [expr {$first_track_ns + $count * $period_ns + 60.0}]
+    set stop [expr {$first_track_ns + $count * $period_ns + 10.0}]
     append text "
 .tran 0.1n ${stop}n uic
 .save v(vdd) i(vvdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)

@@ -24,7 +24,8 @@ simulated where the design allows.
      - high
      - VCM switches are NMOS with L = 0.5 um (10 kohm um at ss_cold against
        71 at L = 0.13 um), 0.25 um of width per unit, scaled with the group.
-     - ``dac_settling`` bench at every corner (C8 step and reset to VCM);
+     - own rows ``dac_c8_settling`` (6.8 ns) and ``dac_reset_settling``
+       (25 ns) on the ``dac_settling`` bench at every corner;
        ``dc_fast`` and ``dc_slow`` at ss_cold
    * - DR2
      - ff_hot, slow mode: an off sampling switch with its input near a rail
@@ -33,7 +34,8 @@ simulated where the design allows.
      - An always-off dummy of equal size from each top plate to the opposite
        input turns the leak into common mode.
      - ``sampler`` bench prints the held differential droop over 833 ns at
-       every corner; ``dc_slow`` at ff_hot
+       every corner; own row ``held_leakage`` at ff_hot with mismatch;
+       ``dc_slow`` at ff_hot
    * - DR3
      - A top-plate parasitic of 1 to 3% shrinks the DAC steps against the
        sampled input, so a model without it reads the end codes up to

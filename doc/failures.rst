@@ -30,3 +30,32 @@ failed with "timestep too small".
 Fix: every DC bench deck starts with ``uic`` and ramps VDD, VREF and VCM
 from zero in 2 ns. The logic is held in reset and the boot capacitors
 charge before the first sample, so nothing depends on the initial state.
+
+Held droop of 2 mV at ff_hot with the DAC at VCM
+------------------------------------------------
+
+The ``sampler`` bench holds the DAC at VCM for 833 ns with the inputs at
+0.025 and 0.975 V. At ff_hot the differential droop was 2.0 mV, twice the
+leakage budget. Each cross-coupled dummy has 0.95 V across it for the whole
+hold and leaks 1.8 nA (2 um, 85 C), while the main switches see none.
+
+A stack of two 4 um devices for the switch and for the dummy was tried. It
+only lowered the droop to 1.7 mV, because the kit's lv NMOS shows little
+DIBL and the middle node of the stack rises by only 77 mV. A longer channel
+was no help either: at L = 0.3 um the off current at 0.95 V was 8.5 nA,
+five times that at 0.13 um. The single 2 um switch was kept.
+
+In a conversion the DAC moves after 83 ns and the dummy leakage then cancels
+that of the main switch. The ``leakage`` bench switches the DAC as for code
+26 and reads 0.28 mV over 833 ns at ff_hot on matched devices and at most
+0.57 mV over 8 mismatch samples, within the 1 mV budget. That bench's own
+row ``held_leakage`` now holds the budget.
+
+Reset to VCM read 33 ns at ss_cold
+----------------------------------
+
+The first ``dac_settling`` bench held the top plate with a plain NMOS switch
+from the bench itself, which is weak at ss_cold and made the reset of the
+C8 bottom plate to VCM read 33 ns against the 25 ns budget. The bench now
+holds the top plate through the real bootstrapped switch from a 50 ohm
+source at VCM, and the reset reads 9.1 ns at ss_cold.

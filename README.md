@@ -62,7 +62,10 @@ listed in `signoff/pending`, each with its reason, and CI prints them.
 ## Use
 
 The project needs the `signoff` command, ngspice, xschem, Yosys, Icarus
-Verilog, Tcl with tcllib and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Verilog, Tcl with tcllib and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff`
+is the sign-off of this project: it runs every bench at every corner and
+holds each figure to its row. Only its last line `SIGNOFF PASS` means
+signed off.
 
 ```
 make          # netlists, logic, and one typical-corner conversion run
@@ -70,3 +73,18 @@ make check    # tests, then signoff run on each configuration in signoff/
 ```
 
 `make sweep` runs the DAC settling bench at every corner outside CI.
+
+## Benches
+
+| bench | circuit | prints | CPU at tt |
+|---|---|---|---|
+| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V | @CPU_comparator@ |
+| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv` | @CPU_sampler@ |
+| `dac_settling` | one DAC half behind the sampler | `dac_c8_settle_ns`, `dac_reset_settle_ns` | @CPU_dac_settling@ |
+| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | @CPU_leakage@ |
+| `dc_fast` | block run for two code edges, then the whole converter with its stdcell logic | `endpoint_error_lsb`, `power_uw`, codes | @CPU_dc_fast@ |
+| `dc_slow` | the same at 1 MS/s | `endpoint_error_lsb`, `power_uw`, codes | @CPU_dc_slow@ |
+
+The CPU column is the user time of one `signoff sim` of the bench at tt on
+this machine, summed over the parallel ngspice runs of the DC benches. Each
+bench's `minutes` in `signoff/adc.toml` is about twice that time.
