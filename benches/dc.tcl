@@ -158,7 +158,7 @@ xset set set_b vdd 0 sg13g2_inv_1
     set low [expr {$centre - $span_lsb * $lsb_ideal}]
     set high [expr {$centre + $span_lsb * $lsb_ideal}]
     append text "
-.tran 0.1n 70n uic
+.tran 0.5n 70n uic
 .save v(cmp_p) v(cmp_n)
 .control
 let low = $low
@@ -259,17 +259,17 @@ xadc vdd 0 vref vcm inp inn clock reset_n slow
     set count [llength $inputs]
     set stop [expr {$first_track_ns + $count * $period_ns + 10.0}]
     append text "
-.tran 0.1n ${stop}n uic
+.tran 0.5n ${stop}n uic
 .save v(vdd) i(vvdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 run
 "
     for {set k 1} {$k <= $count} {incr k} {
-        append text "meas tran track_$k when v(xadc.track)=[expr {$vdd / 2}] rise=$k\n"
-        append text "meas tran valid_$k when v(valid)=[expr {$vdd / 2}] rise=$k\n"
+        append text "meas tran track_$k when v(xadc.track)=[expr {$vdd / 2}] rise=$k td=[expr {$first_track_ns - 8.0}]n\n"
+        append text "meas tran valid_$k when v(valid)=[expr {$vdd / 2}] rise=$k td=[expr {$first_track_ns - 8.0}]n\n"
         foreach bit {9 8 7 6 5 4 3 2 1 0} {
-            append text "meas tran bit_${k}_$bit find v(dout$bit) when v(valid)=[expr {$vdd / 2}] rise=$k\n"
+            append text "meas tran bit_${k}_$bit find v(dout$bit) when v(valid)=[expr {$vdd / 2}] rise=$k td=[expr {$first_track_ns - 8.0}]n\n"
         }
     }
     append text "let vdd_current = -i(vvdd)

@@ -45,6 +45,16 @@ listed in `signoff/pending`, each with its reason, and CI prints them.
 | `ref_decap` | xschem | `xschem/ref_decap.sch` |
 | `sar_logic` | SystemVerilog on sg13g2_stdcell | `rtl/sar_logic.sv` |
 
+## Not built yet
+
+The real-number SystemVerilog model, the logic's own bench and flow run, and
+the drawn DAC array are not built yet, and their rows stand in
+`signoff/pending`. The model must take the settled step of every DAC group,
+measured on the extracted array at each corner, as its group weights and
+draw the kit's random capacitor mismatch around them. With ideal weights a
+systematic error of the drawn array (C8 0.35% light on both sides gives
+codes 511 and 512 only 0.1 LSB wide) would not show in its DNL yield.
+
 ## Ports
 
 | port | direction | function |
