@@ -1,24 +1,5 @@
 source [file join [file dirname [info script]] .. tools power.tcl]
-
-set failures 0
-proc check {name condition} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
-proc raises {name script} {
-    global failures
-    if {[catch {uplevel 1 $script}]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name (no error)"
-        incr failures
-    }
-}
+source [file join [file dirname [info script]] harness.tcl]
 
 # KNOWN ANSWERS
 set times {0 1e-9 2e-9 3e-9 4e-9}
