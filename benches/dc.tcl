@@ -95,8 +95,10 @@ proc write_file {name text} {
 # Samplers, DAC and comparator alone, with the DAC set as for the last comparison of
 # code_low - 1 and code_high - 1. Bisection on the differential input finds where the
 # decision flips, which is where the code steps to code_low and code_high.
-set code_low [lindex $codes 0]
-set code_high [lindex $codes end]
+# The last comparison only separates an even code from the odd one above it, so
+# each edge is taken at an odd code (997 for the top code 996).
+set code_low [expr {[lindex $codes 0] | 1}]
+set code_high [expr {[lindex $codes end] | 1}]
 set steps 10
 set span_lsb 16.0
 

@@ -59,3 +59,37 @@ from the bench itself, which is weak at ss_cold and made the reset of the
 C8 bottom plate to VCM read 33 ns against the 25 ns budget. The bench now
 holds the top plate through the real bootstrapped switch from a 50 ohm
 source at VCM, and the reset reads 9.1 ns at ss_cold.
+
+DC bench read VALID during the supply ramp
+------------------------------------------
+
+At ss_cold the first ``dc_fast`` run stopped with DOUT9 at 0.56 V, no logic
+level. VALID had crossed half the supply at 2 ns, while VDD was still
+ramping and the reset flops had not yet pulled it down, so the bench read
+the outputs of a conversion that had not happened. The measurements of
+TRACK, VALID and DOUT now start half a clock cycle before the first
+tracking phase.
+
+Slow DC runs timed out
+----------------------
+
+The first ``dc_slow`` run at tt was stopped by its 30 minute time-out. A
+profile showed that the stdcell logic takes about 85% of the simulation
+time, since every CLK edge costs a few dozen time points for all of its
+2012 transistors, and the slow conversion is 60 CLK periods long. The DC
+decks now start tracking 83 ns after power-up instead of 150 ns, stop
+10 ns after the last VALID, and print on a 0.5 ns grid rather than 0.1 ns,
+which no longer caps the time step below what the tolerances need. The
+bench time-outs were set from the measured CPU time.
+
+Top half of the DC set read one code low
+----------------------------------------
+
+The first ``dc_fast`` runs read the four upper inputs one code below their
+aim at every corner (0.43 LSB endpoint error). The block run set the DAC
+for the last comparison of code 995 to find the edge of code 996, but the
+last comparison of 995 separates 994 from 995, because 995 is odd. The
+upper edge, and with it every input above mid-scale, was placed 1 LSB low.
+
+Fix: each edge is now taken at an odd code, where the last comparison
+decides the step (27 and 997), and the inputs are placed from those.
