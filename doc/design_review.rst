@@ -66,8 +66,9 @@ simulated where the design allows.
      - An ideal quantiser with 8 evenly spaced inputs lies up to 0.86 LSB
        from its endpoint line (0.67 LSB for 4 inputs).
      - medium
-     - The DC benches find two code edges by bisection and place the inputs
-       at code centres.
+     - The DC benches find two code edges by bisection on the last
+       comparison, at odd codes where that comparison decides the step, and
+       place the inputs at code centres.
      - ``tests/test_endpoint.tcl`` (0.857 and 0.667 LSB off centre, under
        0.1 LSB at centres); ``dc_fast`` and ``dc_slow``
    * - DR7

@@ -88,13 +88,19 @@ make check    # tests, then signoff run on each configuration in signoff/
 
 | bench | circuit | prints | CPU at tt |
 |---|---|---|---|
-| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V | @CPU_comparator@ |
-| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv` | @CPU_sampler@ |
-| `dac_settling` | one DAC half behind the sampler | `dac_c8_settle_ns`, `dac_reset_settle_ns` | @CPU_dac_settling@ |
-| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | @CPU_leakage@ |
-| `dc_fast` | block run for two code edges, then the whole converter with its stdcell logic | `endpoint_error_lsb`, `power_uw`, codes | @CPU_dc_fast@ |
+| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V | 7 s |
+| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv` | 2.7 min |
+| `dac_settling` | one DAC half behind the sampler | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 16 s |
+| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1.0 min a sample, 8 samples |
+| `dc_fast` | block run for two code edges, then the whole converter with its stdcell logic | `endpoint_error_lsb`, `power_uw`, codes | 43 min |
 | `dc_slow` | the same at 1 MS/s | `endpoint_error_lsb`, `power_uw`, codes | @CPU_dc_slow@ |
 
 The CPU column is the user time of one `signoff sim` of the bench at tt on
-this machine, summed over the parallel ngspice runs of the DC benches. Each
-bench's `minutes` in `signoff/adc.toml` is about twice that time.
+this machine, summed over the parallel ngspice runs of the DC benches (the
+leakage bench at ff_hot, its only corner). Each bench's `minutes` in
+`signoff/adc.toml` is about twice that time. A whole `signoff run` starts
+about 26 ngspice processes on the 8 cores, so the configuration sets
+`patience = 3`, which triples every time-out. The whole run took 45 min of
+wall time and 343 min of CPU on 8 cores (`signoff run signoff/adc.toml` of
+2026-12-23, before the DC edge fix described in `doc/failures.rst`). The
+stdcell logic takes about 85% of the time of a DC run.
