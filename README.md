@@ -93,7 +93,7 @@ make check    # tests, then signoff run on each configuration in signoff/
 | `dac_settling` | one DAC half behind the sampler | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 16 s |
 | `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1.0 min a sample, 8 samples |
 | `dc_fast` | block run for two code edges, then the whole converter with its stdcell logic | `endpoint_error_lsb`, `power_uw`, codes | 43 min |
-| `dc_slow` | the same at 1 MS/s | `endpoint_error_lsb`, `power_uw`, codes | @CPU_dc_slow@ |
+| `dc_slow` | the same at 1 MS/s | `endpoint_error_lsb`, `power_uw`, codes | 55 min |
 
 The CPU column is the user time of one `signoff sim` of the bench at tt on
 this machine, summed over the parallel ngspice runs of the DC benches (the
