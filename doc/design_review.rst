@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below was shown with a failing case
 and changed the plan. The last column names the test or run that covers it
 now. A later reading of the plan added two cases (R1 and R2), which were
-simulated where the design allows.
+simulated where the design allows. Their figures come from ``signoff sim``
+and ``signoff run`` of the named benches on 2026-12-23.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix.
+Each entry gives what failed, its cause and the fix. The figures come from
+``signoff sim`` runs of the named bench at the named corner on 2026-12-23,
+except the leakage figures of single devices, which come from an ngspice
+operating point of one device at ff_hot.
 
 Comparator flipped 1 mV decisions at ff_hot
 -------------------------------------------
