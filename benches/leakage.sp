@@ -35,15 +35,34 @@ xwire_top_n top_n 0 cparasitic c=25f
 * Switching for code 26, the code of this input: groups 8 to 0 follow bits 9 to 1
 * (0 0 0 0 0 1 1 0 1). Group k moves at 46 ns + (9 - k) steps. A 0 sends the P group
 * to VREF (up) and the N group to ground; a 1 the reverse. N group 0 stays at VCM.
-vup8 up8 0 pwl(0 0 {46n + 1 * step} 0 {46.2n + 1 * step} {vdd})
-vup7 up7 0 pwl(0 0 {46n + 2 * step} 0 {46.2n + 2 * step} {vdd})
-vup6 up6 0 pwl(0 0 {46n + 3 * step} 0 {46.2n + 3 * step} {vdd})
-vup5 up5 0 pwl(0 0 {46n + 4 * step} 0 {46.2n + 4 * step} {vdd})
-vup4 up4 0 pwl(0 0 {46n + 5 * step} 0 {46.2n + 5 * step} {vdd})
-vdn3 dn3 0 pwl(0 0 {46n + 6 * step} 0 {46.2n + 6 * step} {vdd})
-vdn2 dn2 0 pwl(0 0 {46n + 7 * step} 0 {46.2n + 7 * step} {vdd})
-vup1 up1 0 pwl(0 0 {46n + 8 * step} 0 {46.2n + 8 * step} {vdd})
-vdn0 dn0 0 pwl(0 0 {46n + 9 * step} 0 {46.2n + 9 * step} {vdd})
+* Each request comes from a logic gate driven through 50 ohm.
+vup8 up8_src 0 pwl(0 {vdd} {46n + 1 * step} {vdd} {46.5n + 1 * step} 0)
+rup8 up8_src up8_b 50
+xup8 up8 up8_b vdd 0 sg13g2_inv_1
+vup7 up7_src 0 pwl(0 {vdd} {46n + 2 * step} {vdd} {46.5n + 2 * step} 0)
+rup7 up7_src up7_b 50
+xup7 up7 up7_b vdd 0 sg13g2_inv_1
+vup6 up6_src 0 pwl(0 {vdd} {46n + 3 * step} {vdd} {46.5n + 3 * step} 0)
+rup6 up6_src up6_b 50
+xup6 up6 up6_b vdd 0 sg13g2_inv_1
+vup5 up5_src 0 pwl(0 {vdd} {46n + 4 * step} {vdd} {46.5n + 4 * step} 0)
+rup5 up5_src up5_b 50
+xup5 up5 up5_b vdd 0 sg13g2_inv_1
+vup4 up4_src 0 pwl(0 {vdd} {46n + 5 * step} {vdd} {46.5n + 5 * step} 0)
+rup4 up4_src up4_b 50
+xup4 up4 up4_b vdd 0 sg13g2_inv_1
+vdn3 dn3_src 0 pwl(0 {vdd} {46n + 6 * step} {vdd} {46.5n + 6 * step} 0)
+rdn3 dn3_src dn3_b 50
+xdn3 dn3 dn3_b vdd 0 sg13g2_inv_1
+vdn2 dn2_src 0 pwl(0 {vdd} {46n + 7 * step} {vdd} {46.5n + 7 * step} 0)
+rdn2 dn2_src dn2_b 50
+xdn2 dn2 dn2_b vdd 0 sg13g2_inv_1
+vup1 up1_src 0 pwl(0 {vdd} {46n + 8 * step} {vdd} {46.5n + 8 * step} 0)
+rup1 up1_src up1_b 50
+xup1 up1 up1_b vdd 0 sg13g2_inv_1
+vdn0 dn0_src 0 pwl(0 {vdd} {46n + 9 * step} {vdd} {46.5n + 9 * step} 0)
+rdn0 dn0_src dn0_b 50
+xdn0 dn0 dn0_b vdd 0 sg13g2_inv_1
 xdac_p vdd 0 vref vcm top_p up8 up7 up6 up5 up4 0 0 up1 0 0 0 0 0 0 dn3 dn2 0 dn0 cdac_side
 xdac_n vdd 0 vref vcm top_n 0 0 0 0 0 dn3 dn2 0 0 up8 up7 up6 up5 up4 0 0 up1 0 cdac_side
 
