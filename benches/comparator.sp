@@ -16,15 +16,15 @@ rclk clksrc clk 50
 * TOP PLATE RESET
 vtrk trksrc 0 pwl(0 {vdd} 3n {vdd} 3.5n 0)
 rtrk trksrc trk 50
-xswp topp trk cm 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xswn topn trk cm 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xswp topp trk cm 0 sg13_lv_nmos w=2u l=0.5u ng=1
+xswn topn trk cm 0 sg13_lv_nmos w=2u l=0.5u ng=1
 
 * DAC TOP PLATES
 * One plate per side equals the 256 units of 2x2 um (1.62 pF). The bottom
 * steps are 2% above 0.5 mV to make up for the comparator input and switch
 * capacitance, and the deck checks the top-plate difference itself.
-xcp topp botp cap_cmim w=32.8u l=32.8u m=1
-xcn topn botn cap_cmim w=32.8u l=32.8u m=1
+xcp topp botp cap_cmim w=32.8u l=32.8u
+xcn topn botn cap_cmim w=32.8u l=32.8u
 vbp bpsrc 0 pwl(0 {vcm} 5n {vcm} 5.5n {vcm-0.51m} 19.5n {vcm-0.51m} 20n {vcm+0.51m} 36.5n {vcm+0.51m} 37n {vcm-0.51m})
 vbn bnsrc 0 pwl(0 {vcm} 5n {vcm} 5.5n {vcm+0.51m} 19.5n {vcm+0.51m} 20n {vcm-0.51m} 36.5n {vcm-0.51m} 37n {vcm+0.51m})
 rbp bpsrc botp 50
