@@ -79,7 +79,8 @@ the drawn DAC array are not built yet, and their rows stand in
 measured on the extracted array at each corner, as its group weights and
 draw the kit's random capacitor mismatch around them. With ideal weights a
 systematic error of the drawn array (C8 0.35% light on both sides gives
-codes 511 and 512 only 0.1 LSB wide) would not show in its DNL yield.
+codes 511 and 512 only 0.1 LSB wide, from the group step sizes alone)
+would not show in its DNL yield.
 
 ## Ports
 
