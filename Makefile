@@ -3,9 +3,9 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../build/xschem
 
-.PHONY: all netlists logic typical test check sweep clean
+.PHONY: all netlists layout logic typical test rules check sweep crossings clean
 
-all: netlists logic typical
+all: netlists layout logic typical
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,25 +18,47 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && $(XSCHEM) $*.sch > /dev/null
 	test -s $@
 
-# LOGIC
-logic: build/logic/sar_logic.spice
+# LAYOUT
+layout: build/gds/cdac_side.gds
 
-build/logic/sar_logic.spice: rtl/sar_logic.sv synth/synth.tcl synth/spice_netlist.tcl
+build/gds/cdac_side.gds: layout/cdac_side.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cdac_side.py
+
+# LOGIC
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+logic: build/logic/sar_logic.spice build/logic/sar_logic_cosim.vvp
+
+build/logic/sar_logic.spice build/logic/sar_logic_netlist.v &: rtl/sar_logic.sv synth/synth.tcl synth/spice_netlist.tcl
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
 	tclsh synth/spice_netlist.tcl
 
+# Icarus prints a "sorry" for every ifnone path in the kit models and goes on,
+# so its messages are kept in a log that is shown only when it fails.
+build/logic/sar_logic_cosim.vvp: spice/sar_logic_cosim.v build/logic/sar_logic_netlist.v
+	iverilog -g2012 -gspecify -s sar_logic_cosim -o $@ \
+		spice/sar_logic_cosim.v build/logic/sar_logic_netlist.v \
+		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v \
+		> build/logic/sar_logic_cosim.log 2>&1 || { cat build/logic/sar_logic_cosim.log; exit 1; }
+
 # TYPICAL CONVERSION
 typical: netlists logic
-	signoff sim signoff/adc.toml dc_fast --corner tt
+	signoff sim signoff/adc.toml dc_fast_stdcell --corner tt
 
 # TESTS AND SIGN-OFF
 test: logic
 	tclsh tests/test_endpoint.tcl
+	tclsh tests/test_weights.tcl
+	$(PYTHON_EXE) tests/test_kit_rules.py
 	tclsh tests/test_power.tcl
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/run_logic_reset.tcl
 
-check: netlists logic test
+rules: layout
+	$(PYTHON_EXE) tools/kit_rules.py build/gds/cdac_side.gds cdac_side > build/gds/kit_rules.txt; \
+		status=$$?; cat build/gds/kit_rules.txt; exit $$status
+
+check: netlists layout logic test rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -47,6 +69,21 @@ sweep: netlists logic
 	for corner in tt ss_cold ff_hot; do \
 		signoff sim signoff/adc.toml dac_settling --corner $$corner; \
 	done
+
+# Each bench runs its crossings in turn, because signoff sim empties the bench's
+# run folder at every start; the four benches run side by side.
+CROSSINGS := ss_hot_low ff_cold_high ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := comparator dac_settling sampler leakage
+
+crossings: netlists
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		done ) & \
+	done; wait
+	tclsh tools/crossings_table.tcl build/crossings > build/crossings/table.rst
+	cat build/crossings/table.rst
 
 clean:
 	rm -rf build

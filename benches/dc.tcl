@@ -1,16 +1,36 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/dc.tcl fast|slow
+# usage: tclsh benches/dc.tcl fast|slow stdcell|cosim [set|power]
 
 set root [pwd]
 source [file join $root tools endpoint.tcl]
 source [file join $root tools power.tcl]
 
-set mode [lindex $argv 0]
+lassign $argv mode logic inputs_wanted
+if {$inputs_wanted eq ""} { set inputs_wanted set }
 switch -- $mode {
-    fast { set codes {27 165 304 442 581 719 858 996}; set slow 0; set period_ns 200.0; set per_run 2 }
-    slow { set codes {27 350 673 996}; set slow 1; set period_ns 1000.0; set per_run 1 }
-    default { puts stderr "usage: dc.tcl fast|slow"; exit 2 }
+    fast { set count 8; set slow 0; set period_ns 200.0; set per_run 2 }
+    slow { set count 4; set slow 1; set period_ns 1000.0; set per_run 1 }
+    default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim"; exit 2 }
 }
+# KLU stopped a stdcell run at tt with "timestep too small" on the clock input, so
+# those runs keep ngspice's default solver.
+switch -- $logic {
+    stdcell { set logic_netlist [file join $root build logic sar_logic.spice]; set solver "" }
+    cosim { set logic_netlist [file join $root spice sar_logic_cosim.spice]; set solver ".option klu" }
+    default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
+}
+
+# A power run converts one input at code 511 (0111111111). Mid-scale codes draw the
+# most reference charge, about 2.4 times the end codes (tools/reference_charge.tcl),
+# and 511 sets the most DAC and output bits among them.
+switch -- $inputs_wanted {
+    set { set single_code "" }
+    power { set single_code 511 }
+    default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
+}
+
+# The set spans 95% of the 2.0 Vpp full scale at the input pins.
+set span_volts 1.90
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_VCM} {
     if {![info exists env($name)]} {
@@ -97,16 +117,41 @@ proc write_file {name text} {
 # decision flips, which is where the code steps to code_low and code_high.
 # The last comparison only separates an even code from the odd one above it, so
 # each edge is taken at an odd code (997 for the top code 996).
-set code_low [expr {[lindex $codes 0] | 1}]
-set code_high [expr {[lindex $codes end] | 1}]
-set steps 10
-set span_lsb 16.0
+set code_low 15
+set code_high 1009
+set steps 12
+set span_lsb 32.0
+set nominal_gain 1.025
 
 proc edge_deck {code} {
-    global vdd vcm lsb_ideal steps span_lsb
+    global vdd vcm lsb_ideal steps span_lsb nominal_gain
     set state [expr {$code - 1}]
+
+    # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
+    set up_p {}
+    set dn_p {}
+    for {set k 8} {$k >= 0} {incr k -1} {
+        set bit [expr {($state >> ($k + 1)) & 1}]
+        if {$bit} {
+            lappend dn_p set; lappend up_p 0
+        } else {
+            lappend dn_p 0; lappend up_p set
+        }
+    }
+    set up_n [lreplace $dn_p end end 0]
+    set dn_n [lreplace $up_p end end 0]
+
+    # The samplers, DAC halves and comparator come first and in the order of sar_adc,
+    # because ngspice draws mismatch in instance order. A mismatch sample then gets the
+    # same devices here as in its conversion runs.
     set text [header]
     append text "
+xsample_p vdd 0 track inp inn top_p bootstrap_switch
+xsample_n vdd 0 track inn inp top_n bootstrap_switch
+xdac_p vdd 0 vref vcm top_p $up_p $dn_p cdac_side
+xdac_n vdd 0 vref vcm top_n $up_n $dn_n cdac_side
+xcompare vdd 0 cmp_clk top_p top_n cmp_p cmp_n comparator
+
 vvdd vdd 0 pwl(0 0 2n {vdd})
 vvref vref_src 0 pwl(0 0 2n {vref})
 vvcm vcm_src 0 pwl(0 0 2n {vcm})
@@ -119,11 +164,8 @@ vinn inn_src 0 {vcm - vd / 2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-xsample_p vdd 0 track inp inn top_p bootstrap_switch
-xsample_n vdd 0 track inn inp top_n bootstrap_switch
 xwire_top_p top_p 0 cparasitic c=25f
 xwire_top_n top_n 0 cparasitic c=25f
-xcompare vdd 0 cmp_clk top_p top_n cmp_p cmp_n comparator
 xload_p cmp_p_load cmp_p vdd 0 sg13g2_inv_1
 xload_n cmp_n_load cmp_n vdd 0 sg13g2_inv_1
 
@@ -138,25 +180,7 @@ vset set_src 0 pwl(0 {vdd} 57n {vdd} 57.5n 0)
 rset set_src set_b 50
 xset set set_b vdd 0 sg13g2_inv_1
 "
-    # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
-    set up_p {}
-    set dn_p {}
-    set up_n {}
-    set dn_n {}
-    for {set k 8} {$k >= 0} {incr k -1} {
-        set bit [expr {($state >> ($k + 1)) & 1}]
-        if {$bit} {
-            lappend dn_p set; lappend up_p 0
-        } else {
-            lappend dn_p 0; lappend up_p set
-        }
-    }
-    set up_n [lreplace $dn_p end end 0]
-    set dn_n [lreplace $up_p end end 0]
-    append text "xdac_p vdd 0 vref vcm top_p $up_p $dn_p cdac_side\n"
-    append text "xdac_n vdd 0 vref vcm top_n $up_n $dn_n cdac_side\n"
-
-    set centre [expr {($code - 512) * $lsb_ideal}]
+    set centre [expr {($code - 512) * $lsb_ideal / $nominal_gain}]
     set low [expr {$centre - $span_lsb * $lsb_ideal}]
     set high [expr {$centre + $span_lsb * $lsb_ideal}]
     append text "
@@ -212,18 +236,33 @@ foreach deck {edge_low.sp edge_high.sp} name {low high} {
         exit 1
     }
 }
+if {$single_code ne ""} {
+    set codes [list $single_code]
+} elseif {[catch {endpoint::codes $edge(low) $code_low $edge(high) $code_high $count $span_volts} codes]} {
+    puts stderr "dc: $codes"
+    exit 1
+}
 set inputs [endpoint::centres $edge(low) $code_low $edge(high) $code_high $codes]
+if {$single_code eq "" && [lindex $inputs end] - [lindex $inputs 0] < $span_volts} {
+    puts stderr [format "dc: the end inputs are %.4f V apart, less than %.2f V" \
+        [expr {[lindex $inputs end] - [lindex $inputs 0]}] $span_volts]
+    exit 1
+}
 set gain [expr {($code_high - $code_low) * $lsb_ideal / ($edge(high) - $edge(low))}]
 set offset_lsb [expr {$code_low - 512 - $edge(low) / $lsb_ideal * $gain}]
 puts [format "gain = %.5f" $gain]
 puts [format "offset_lsb = %.3f" $offset_lsb]
 
+# The top-plate parasitic attenuates the DAC steps but not the sampled input.
+puts [format "cp_ratio_pct = %.3f" [expr {100.0 * ($gain - 1.0)}]]
+
 # CONVERSIONS
 proc conversion_deck {inputs power_file} {
-    global vdd vcm slow release_ns first_track_ns period_ns per_run
+    global vdd vcm slow release_ns first_track_ns period_ns per_run logic_netlist solver
     set text [header]
-    append text ".include [file join [pwd] build logic sar_logic.spice]
+    append text ".include $logic_netlist
 .include [file join [pwd] spice sar_adc.spice]
+$solver
 
 vvdd vdd 0 pwl(0 0 2n {vdd})
 vvref vref_src 0 pwl(0 0 2n {vref})
@@ -342,15 +381,21 @@ foreach deck $decks {
     incr run
 }
 
-lassign [endpoint::worst $inputs $measured] worst index
-set mean_power 0.0
-foreach p $powers { set mean_power [expr {$mean_power + $p / [llength $powers]}] }
-
 foreach input $inputs code $codes reading $measured {
     puts [format "input %+.6f V  aimed at %4d  read %4d" $input $code $reading]
 }
-puts [format "endpoint_error_lsb = %.3f" $worst]
-puts [format "power_uw = %.2f" [expr {$mean_power * 1e6}]]
+puts [format "span_v = %.4f" [expr {[lindex $inputs end] - [lindex $inputs 0]}]]
+if {[llength $inputs] >= 3} {
+    lassign [endpoint::score $inputs $measured] worst index
+    puts [format "endpoint_error_lsb = %.3f" $worst]
+}
+
+# Power counts only where the logic is transistors too.
+if {$logic eq "stdcell"} {
+    set mean_power 0.0
+    foreach p $powers { set mean_power [expr {$mean_power + $p / [llength $powers]}] }
+    puts [format "power_uw = %.2f" [expr {$mean_power * 1e6}]]
+}
 set k 0
 foreach reading $measured {
     puts "code_$k = $reading"

@@ -36,11 +36,22 @@ xdac_n vdd 0 vref vcm top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_side
 .ic v(top_p)={vcm} v(top_n)={vcm}
 
 .control
-save v(top_p) v(top_n)
+save v(top_p) v(top_n) v(vdd) v(track) v(inp) v(inn)
++ v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.gate_on) v(xswitch_p.gate_low) v(xswitch_p.track_n)
++ v(xswitch_p.track_late) v(xswitch_p.hold_n) v(xswitch_p.hold_mid)
++ v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.gate_on) v(xswitch_n.gate_low) v(xswitch_n.track_n)
++ v(xswitch_n.track_late) v(xswitch_n.hold_n) v(xswitch_n.hold_mid)
 
 * TONE, 64 COHERENT SAMPLES
 * The switch opens near 45.3 ns in each 200 ns period. Samples are read 9.7 ns later on the 5 ns grid (index 11 + 40k).
 tran 5n 12.9u
+
+* every node of both switches, for the voltage across each device
+wrdata sampler_nodes.txt v(vdd) v(track) v(inp) v(inn) v(top_p) v(top_n)
++ v(xswitch_p.gate) v(xswitch_p.boot_top) v(xswitch_p.boot_bottom) v(xswitch_p.gate_on) v(xswitch_p.gate_low) v(xswitch_p.track_n)
++ v(xswitch_p.track_late) v(xswitch_p.hold_n) v(xswitch_p.hold_mid)
++ v(xswitch_n.gate) v(xswitch_n.boot_top) v(xswitch_n.boot_bottom) v(xswitch_n.gate_on) v(xswitch_n.gate_low) v(xswitch_n.track_n)
++ v(xswitch_n.track_late) v(xswitch_n.hold_n) v(xswitch_n.hold_mid)
 linearize v(top_p) v(top_n)
 let held = v(top_p) - v(top_n)
 set toneplot = $curplot

@@ -67,6 +67,37 @@ foreach gain {1.0 1.013 1.03} offset [list 0 [expr {0.37 * $lsb}] [expr {-0.9 * 
 }
 check "ideal quantiser at code centres under 0.1 LSB" {$worst_centred < 0.1}
 
+# SCORE
+lassign [endpoint::score {0 1 2 3} {0 10 20 30}] score index
+check "set read as aimed scores 0.5" {abs($score - 0.5) < 1e-12}
+lassign [endpoint::score {0 1 2 3} {0 10 21 30}] score index
+check "one code high inside the set scores 1.5" {abs($score - 1.5) < 1e-12 && $index == 2}
+set inputs {0 1 2 3 4 5 6 7}
+lassign [endpoint::score $inputs {0 10 20 30 40 50 60 71}] score index
+check "end code one high scores 1 + 5/14" {abs($score - (0.5 + 6.0 / 7)) < 1e-12 && $score > 1.0}
+lassign [endpoint::score $inputs {1 10 20 30 40 50 60 70}] score index
+check "first code one high fails too" {$score > 1.0}
+
+# SET PLACEMENT
+# Gain 1 and no offset: code c steps up at (c - 512) LSB.
+set lsb [expr {2.0 / 1024}]
+set low [expr {(15 - 512) * $lsb}]
+set high [expr {(1009 - 512) * $lsb}]
+set codes [endpoint::codes $low 15 $high 1009 8 1.9]
+check "ideal 8-input set ends rounded outward" {[lindex $codes 0] == 25 && [lindex $codes end] == 998}
+check "ideal 8-input set middle code" {[lindex $codes 3] == 442 || [lindex $codes 3] == 443}
+set inputs [endpoint::centres $low 15 $high 1009 $codes]
+check "ideal 8-input set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
+check "ideal 8-input set spans less than 1.91 V" {[lindex $inputs end] - [lindex $inputs 0] < 1.9 + 2 * $lsb}
+# gain 1.023: the full scale shrinks, so the end codes move out
+set low [expr {(15 - 512) * $lsb / 1.023}]
+set high [expr {(1009 - 512) * $lsb / 1.023}]
+set codes [endpoint::codes $low 15 $high 1009 4 1.9]
+set inputs [endpoint::centres $low 15 $high 1009 $codes]
+check "gain 1.023 widens the codes" {[lindex $codes 0] == 13 && [lindex $codes end] == 1010}
+check "gain 1.023 set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
+raises "set past the end of the range" { endpoint::codes [expr {-0.9 * 1.02}] 15 [expr {0.9 * 1.02}] 1009 4 2.1 }
+
 # BAD INPUT
 raises "garbled code" { endpoint::worst {0 1 2} {0 1x 2} }
 raises "garbled input" { endpoint::worst {0 {} 2} {0 1 2} }
@@ -74,6 +105,8 @@ raises "unequal lengths" { endpoint::worst {0 1 2} {0 1} }
 raises "too few points" { endpoint::worst {0 1} {0 1} }
 raises "no input span" { endpoint::worst {1 1 1} {0 1 2} }
 raises "edges out of order" { endpoint::centres 1.1 110 0.1 10 {50} }
+raises "garbled edge" { endpoint::codes 0.1x 15 0.9 1009 8 1.9 }
+raises "placement edges out of order" { endpoint::codes 0.9 15 -0.9 1009 8 1.9 }
 
 if {$failures} {
     puts "endpoint tests: $failures failed"

@@ -62,3 +62,42 @@ proc endpoint::centres {edge_low code_low edge_high code_high codes} {
     }
     return $inputs
 }
+
+# Worst score of a set: the code's distance from the endpoint line plus half an LSB,
+# which is the farthest that the transfer behind that reading can lie from the line.
+# A set read as aimed at code centres scores 0.5, and one code off scores above 1.
+proc endpoint::score {inputs codes} {
+    lassign [endpoint::worst $inputs $codes] worst index
+    return [list [expr {$worst + 0.5}] $index]
+}
+
+# Codes of a DC set of count inputs, given two measured code edges: the code centres
+# nearest to evenly spaced voltages from -span/2 to +span/2, with the two end codes
+# rounded outward so that the set spans at least span volts.
+proc endpoint::codes {edge_low code_low edge_high code_high count span} {
+    foreach value [list $edge_low $code_low $edge_high $code_high $count $span] { check_number $value edge }
+    if {$code_high <= $code_low || $edge_high <= $edge_low} {
+        error "endpoint: edges out of order"
+    }
+    if {$count < 2 || $span <= 0} {
+        error "endpoint: a set needs two inputs and a span"
+    }
+    set lsb [expr {double($edge_high - $edge_low) / ($code_high - $code_low)}]
+    set codes {}
+    for {set k 0} {$k < $count} {incr k} {
+        set target [expr {-0.5 * $span + $span * $k / ($count - 1)}]
+        set position [expr {($target - $edge_low) / $lsb + $code_low - 0.5}]
+        if {$k == 0} {
+            set code [expr {int(floor($position))}]
+        } elseif {$k == $count - 1} {
+            set code [expr {int(ceil($position))}]
+        } else {
+            set code [expr {int(round($position))}]
+        }
+        if {$code < 1 || $code > 1022} {
+            error "endpoint: code $code for [format %.4f $target] V lies at the end of the range"
+        }
+        lappend codes $code
+    }
+    return $codes
+}
