@@ -3,7 +3,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o ../build/xschem
 
-.PHONY: all netlists layout logic typical test rules check sweep crossings clean
+.PHONY: all netlists layout logic typical test rules check sweep crossings corner-sets delay-search clean
 
 all: netlists layout logic typical
 
@@ -74,6 +74,19 @@ sweep: netlists logic
 # run folder at every start; the four benches run side by side.
 CROSSINGS := ss_hot_low ff_cold_high ff_hot_low sf_cold sf_hot fs_cold fs_hot ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := comparator dac_settling sampler leakage
+
+# Whole-converter sets with the logic as stdcell transistors at ss_cold and ff_hot
+corner-sets: netlists layout logic
+	rm -rf build/corner_sets && mkdir -p build/corner_sets
+	for bench in dc_fast_stdcell dc_slow_stdcell; do \
+		( for corner in ss_cold ff_hot; do \
+			signoff sim sweeps/corners.toml $$bench --corner $$corner --samples 0 > build/corner_sets/$$bench.$$corner.log 2>&1; \
+		done ) & \
+	done; wait
+	grep -h "^row " build/corner_sets/*.log
+
+delay-search: netlists layout logic
+	tclsh sweeps/delay_search.tcl
 
 crossings: netlists
 	rm -rf build/crossings && mkdir -p build/crossings

@@ -16,8 +16,8 @@ xdecap 0 vref vcm ref_decap
 * carries the return charge.
 xdac_p vdd 0 vref vcm top_p 0 0 0 0 0 0 0 0 0 dn8 0 0 0 0 0 0 0 0 cdac_side
 xdac_n vdd 0 vref vcm top_n dn8 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_side
-xwire_p top_p 0 cparasitic c=25f
-xwire_n top_n 0 cparasitic c=25f
+xwire_p top_p 0 cparasitic c=10f
+xwire_n top_n 0 cparasitic c=10f
 
 * TOP PLATES THROUGH THE SAMPLERS
 * Both inputs sit at VCM through 50 ohm, so the top plates track VCM while the switches are on.

@@ -29,8 +29,8 @@ xswitch_n vdd 0 trk inn inp top_n bootstrap_switch
 * returns before the next group moves, so every step starts from the same top plates.
 xdac_p vdd 0 vref vcm top_p up8 up7 up6 up5 up4 up3 up2 up1 up0 0 0 0 0 0 0 0 0 0 cdac_side
 xdac_n vdd 0 vref vcm top_n 0 0 0 0 0 0 0 0 0 up8 up7 up6 up5 up4 up3 up2 up1 0 cdac_side
-xwire_p top_p 0 cparasitic c=25f
-xwire_n top_n 0 cparasitic c=25f
+xwire_p top_p 0 cparasitic c=10f
+xwire_n top_n 0 cparasitic c=10f
 xcompare vdd 0 0 top_p top_n cmp_p cmp_n comparator
 
 * GROUP REQUESTS

@@ -20,6 +20,14 @@ switch -- $logic {
     default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
 }
 
+# A longer DAC-request delay for the search outside CI. Icarus cannot restart within
+# one ngspice process, so the parameter is changed before the first run only.
+set delay_setting ""
+if {$logic eq "cosim" && [info exists env(DAC_REQUEST_DELAY_NS)]} {
+    set delay_setting "alterparam sar_logic dac_delay=$env(DAC_REQUEST_DELAY_NS)n\nreset"
+    puts "dac_delay_ns = $env(DAC_REQUEST_DELAY_NS)"
+}
+
 # A power run converts one input at code 511 (0111111111). Mid-scale codes draw the
 # most reference charge, about 2.4 times the end codes (tools/reference_charge.tcl),
 # and 511 sets the most DAC and output bits among them.
@@ -164,8 +172,8 @@ vinn inn_src 0 {vcm - vd / 2}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-xwire_top_p top_p 0 cparasitic c=25f
-xwire_top_n top_n 0 cparasitic c=25f
+xwire_top_p top_p 0 cparasitic c=10f
+xwire_top_n top_n 0 cparasitic c=10f
 xload_p cmp_p_load cmp_p vdd 0 sg13g2_inv_1
 xload_n cmp_n_load cmp_n vdd 0 sg13g2_inv_1
 
@@ -258,7 +266,7 @@ puts [format "cp_ratio_pct = %.3f" [expr {100.0 * ($gain - 1.0)}]]
 
 # CONVERSIONS
 proc conversion_deck {inputs power_file} {
-    global vdd vcm slow release_ns first_track_ns period_ns per_run logic_netlist solver
+    global vdd vcm slow release_ns first_track_ns period_ns per_run logic_netlist solver delay_setting
     set text [header]
     append text ".include $logic_netlist
 .include [file join [pwd] spice sar_adc.spice]
@@ -304,6 +312,7 @@ xadc vdd 0 vref vcm inp inn clock reset_n slow
 .save v(vdd) i(vvdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
+$delay_setting
 run
 "
     for {set k 1} {$k <= $count} {incr k} {

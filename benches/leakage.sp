@@ -29,8 +29,8 @@ xtrack track track_in vdd 0 sg13g2_inv_4
 * SAMPLERS AND DAC HALVES
 xswitch_p vdd 0 track inp inn top_p bootstrap_switch
 xswitch_n vdd 0 track inn inp top_n bootstrap_switch
-xwire_top_p top_p 0 cparasitic c=25f
-xwire_top_n top_n 0 cparasitic c=25f
+xwire_top_p top_p 0 cparasitic c=10f
+xwire_top_n top_n 0 cparasitic c=10f
 
 * Switching for code 26, the code of this input: groups 8 to 0 follow bits 9 to 1
 * (0 0 0 0 0 1 1 0 1). Group k moves at 46 ns + (9 - k) steps. A 0 sends the P group

@@ -31,6 +31,8 @@ xswitch_p vdd 0 track inp inn top_p bootstrap_switch
 xswitch_n vdd 0 track inn inp top_n bootstrap_switch
 xdac_p vdd 0 vref vcm top_p 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_side
 xdac_n vdd 0 vref vcm top_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac_side
+xwire_top_p top_p 0 cparasitic c=10f
+xwire_top_n top_n 0 cparasitic c=10f
 
 * The top plates float while the switches are off, so they get a start value to avoid a failed operating point.
 .ic v(top_p)={vcm} v(top_n)={vcm}

@@ -109,8 +109,134 @@ and ``signoff run`` of the named benches on 2026-12-23.
        ideal group weights and random mismatch reports nearly full DNL
        yield, and the DC rows still pass.
      - high
-     - Not built yet. The model will take the settled step of every DAC
-       group, measured on the extracted array at each corner, as its group
-       weights, and draw the random mismatch around them.
-     - pending: ``model_dnl_yield``, drawn ``cdac_side``, and the group
-       weight measurement
+     - The ``dac_weights`` bench moves each group alone on the extracted
+       array at reltol 1e-6 and prints each group's error against its share
+       of the full scale and the DNL that the measured steps give. The model
+       will take these steps as its group weights and draw the random
+       mismatch around them.
+     - ``dac_weights`` bench on the extracted array at every corner, own row
+       ``dac_systematic_dnl`` (0.2 LSB); the model that takes the measured
+       steps as its weights is pending (``model_dnl_yield``)
+
+Review of the extended plan and of the first landing
+----------------------------------------------------
+
+The plan gained the co-simulated logic, the drawn DAC, the model, the logic
+bench and flow, and a CPU budget. One reading of the extended plan found
+DR9 to DR12, and a reading of the landed circuits and benches found DR13 and
+DR14. The repairs of the first landing that the same reading asked for are
+listed after them (L1 to L6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR9
+     - The kit's Verilog cells have no delay, so co-simulated DAC requests
+       move 0.15 ns after the edge. A real 2.3 ns route to the C8 driver at
+       ss_cold leaves the DAC 6.0 ns, and b8 goes wrong near codes 256 and
+       768, while the co-simulated set passes.
+     - high
+     - The co-simulated DAC requests arrive 1.5 ns after their edge, the
+       logic's budget at ss_cold, while TRACK and the comparator clock keep
+       0.1 ns. The flow's SDC will hold the real logic to the same 1.5 ns.
+     - ``dc_fast`` and ``dc_slow`` at ss_cold; ``make delay-search``;
+       ``flow_setup_slow`` is pending with the flow
+   * - DR10
+     - The stdcell power runs drove every clock pin from the 50 ohm CLK
+       source, so the clock net's charge was not counted at VDD.
+     - medium
+     - CLK, RST_N and SLOW enter ``sar_adc`` through sg13g2 buffers on VDD.
+       The flow's netlist with its clock tree will replace the Yosys netlist
+       in the power runs once the flow lands.
+     - ``power_fast`` and ``power_slow`` on ``dc_fast_stdcell`` and
+       ``dc_slow_stdcell``
+   * - DR11
+     - A 0.1% target per group lets C8 and the rest sit 0.26 LSB apart, a
+       systematic mid-code DNL of 0.51 LSB, and with comparator noise in the
+       transition levels every draw fails.
+     - medium
+     - The steps are measured at reltol 1e-6 and the systematic DNL that
+       they give is held to 0.2 LSB. The model will compute transition
+       levels with noise off.
+     - own row ``dac_systematic_dnl`` on the extracted array;
+       ``tests/test_weights.tcl``; ``model_dnl_yield`` is pending
+   * - DR12
+     - The stdcell sets at tt, six co-simulated corner sets, the block
+       benches, the model points, the analog configuration, the flow and
+       the mismatch samples come to 270 to 300 CPU minutes.
+     - medium
+     - ``dc_slow_stdcell`` converts one input, at code 511. The corner sets
+       co-simulate the logic, and the mismatch rows use 3 and 5 samples.
+     - CPU time of every bench and CI wall time in the README
+   * - DR13
+     - ``dac_settling`` stepped C8 on one half and held that plate to
+       0.25 LSB. In the converter the two halves step in opposite
+       directions and their tails add, so the comparator could see 0.5 LSB
+       while the row passed.
+     - high
+     - Both halves step as in a conversion, each behind its own sampler,
+       and the bench holds the top-plate difference.
+     - ``c8_settling`` in ``signoff/cdac.toml`` on the extracted array; own
+       row ``dac_c8_settling``
+   * - DR14
+     - With every input at a code centre, the endpoint line runs through the
+       aimed codes, so a conversion one code off printed 0.9999 against the
+       1 LSB rows. A comparator that flips 1 mV decisions at 1.2 or 1.32 V
+       moved only b0 and passed too.
+     - high
+     - Each conversion scores its code's distance from the line plus
+       0.5 LSB, so a set read as aimed scores 0.5 and any miss fails. An own
+       comparator row runs at each corner's own supply.
+     - ``tests/test_endpoint.tcl`` (a set read as aimed scores 0.5, a miss
+       inside the set 1.5, a miss at either end above 1); dc rows; own row
+       ``comparator_decision_supply``
+   * - L1
+     - The DC sets spanned 969 LSB, 1.850 V at the pins at tt, 92.5% of the
+       full scale against 95%.
+     - high
+     - Inputs at the code centres nearest to evenly spaced voltages from
+       -0.95 to +0.95 V, end codes rounded outward; the bench stops when the
+       end inputs are less than 1.90 V apart.
+     - ``tests/test_endpoint.tcl`` (set placement at gain 1.000 and 1.023);
+       the DC benches print ``span_v``
+   * - L2
+     - Signoff does not check voltages across devices, and the bootstrapped
+       switch lifts its gate to about 2.0 V at ff_hot.
+     - high
+     - The ``sampler`` bench prints the largest gate-source, gate-drain and
+       drain-source voltage of every device in the switch over the tone
+       run. It read 1.89 V, and the switch was mended (see the design
+       failures).
+     - own row ``sampler_device_voltage`` (1.65 V) at every corner
+   * - L3
+     - Every DC run used ngspice's default sparse solver.
+     - low
+     - The co-simulated conversion decks use KLU. The stdcell decks keep
+       the default solver, because KLU stopped one of them (see the design
+       failures).
+     - ``dc_fast`` and ``dc_slow``
+   * - L4
+     - Empty text labels in ``bootstrap_switch``, and every group note in
+       ``cdac_side`` gave the C8 reason.
+     - low
+     - Empty labels removed; one note for the scaling rule and a reason for
+       each group.
+     - reading the schematics
+   * - L5
+     - ``make`` converted correctly but ended in an error, because
+       ``signoff sim`` of ``dc_fast`` found no model figure.
+     - medium
+     - ``make`` runs ``dc_fast_stdcell``, whose rows are all built.
+     - ``make`` on a clean clone
+   * - L6
+     - The stdcell logic took most of the corner runs, so every time-out
+       had been tripled.
+     - low
+     - The corner sets co-simulate the logic, and ``patience`` was lowered.
+     - CI wall time in the README

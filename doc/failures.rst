@@ -96,3 +96,62 @@ upper edge, and with it every input above mid-scale, was placed 1 LSB low.
 
 Fix: each edge is now taken at an odd code, where the last comparison
 decides the step (27 and 997), and the inputs are placed from those.
+
+DC sets spanned 92.5% of the full scale
+---------------------------------------
+
+The first DC sets were fixed codes from 27 to 996, 969 LSB apart. At tt,
+with the block run's gain of 1.023, their end inputs were 1.850 V apart at
+the pins, 92.5% of the 2.0 Vpp full scale against the 95% that the
+specification asks for. The benches now place each input at the code centre
+nearest to evenly spaced voltages from -0.95 to +0.95 V, round the two end
+codes outward, and stop when the end inputs are less than 1.90 V apart. The
+edges for the placement are taken at codes 15 and 1009.
+
+Sampling switch overstressed at the start of tracking
+-----------------------------------------------------
+
+The new device-voltage figure of the ``sampler`` bench read 1.89 V from gate
+to top plate on the main switch at ff_hot, against 1.65 V for lv devices.
+When tracking starts, the gate is lifted to the new input plus the boot
+voltage within 0.3 ns, while the top plate still holds the previous sample,
+which near Nyquist lies up to 1 V away.
+
+Fix: the bottom of the boot capacitor is now held at VSS for a short delay
+after TRACK rises, through a NAND of TRACK and a delayed TRACK. The switch
+first tracks with its gate at the boot voltage alone and is lifted only
+once the top plate has followed. The first version of the delay used long,
+narrow devices with no load, and the gate overlap of its PMOS kicked the
+delayed node to 2.19 V when TRACK fell. A 25 fF cap_cmim on that node holds
+the kick to 0.12 V above VDD. In a deck of one switch with a 1 V input step
+the delay read 1.6 ns at ff_hot and 2.7 ns at ss_cold. The ``sampler``
+bench now reads 1.45 V across a switch device at ff_hot and 1.54 V at
+ss_cold, with SFDR at 82.2 and 75.7 dB.
+
+KLU stopped a stdcell conversion run
+------------------------------------
+
+With ``.option klu`` in the conversion decks, one of the four runs of
+``dc_fast_stdcell`` at tt stopped at 250 ns with "timestep too small" on the
+clock input, and the other three went on. The stdcell decks keep ngspice's
+default solver. On the ``dac_settling`` deck KLU gave the same figures but
+took 41 s against 34 s, so that deck keeps the default solver too.
+
+Switch sources broke the Metal2 area rule
+-----------------------------------------
+
+The first drawn switch row had 19 M2.d (minimum area) errors in the kit's
+DRC. The single-finger source straps of the small switch groups were
+0.21 x 0.3 um of Metal2. Each strap is now at least 0.6 um long.
+
+Top-plate parasitic over its budget with the drawn array
+--------------------------------------------------------
+
+The first ``dc_fast`` run on the extracted array read a gain of 1.0348 at
+tt, a top-plate parasitic of 3.5% against the 3% budget. The drawn array
+adds 20.5 fF from TOP to the substrate (1.3%), and the converter still
+carried the 25 fF top-plate wire estimate made before there was a
+floorplan. With the array drawn, the route from each array to the
+comparator and its sampler is about 70 um of TopMetal1, 6 fF at the kit's
+extraction figures, so the estimate is now 10 fF on each top plate in the
+converter and in every bench that stands in for it.

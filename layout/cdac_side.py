@@ -158,7 +158,7 @@ def centre(index):
 
 # ARRAY GROUPS
 COLUMNS = {0: 8, 2: 8, 4: 8, 6: 8, 9: 8, 11: 8, 13: 8, 15: 8, 1: 7, 5: 7, 10: 7, 14: 7, 3: 6, 12: 6}
-CENTRE = [5, 4, 5, 3, 5, 4, 5]                          # rows 0-6 and 9-15 of columns 7 and 8
+CENTRE = [5, 5, 4, 3, 4, 5, 5]                          # rows 0-6 and 9-15 of columns 7 and 8
 SLOT = {5: -0.84, 4: -0.42, 3: 0.0, 2: 0.42, 1: 0.84, 0: 0.84}
 
 
@@ -210,8 +210,17 @@ for column in range(16):
         cut("M3", tx, BUS_Y[k])
         bus_reach[k].append(tx)
 
+# Units in the edge columns have no top-plate strip beside them on the dummy side. Their
+# Metal5 plates are joined along the column to make up the coupling to TOP that they miss,
+# which would otherwise leave C8 about 0.06 LSB light.
+for column in (0, 15):
+    cx = ARRAY_X + centre(column + 1)
+    box("M5", cx - 1.6, ARRAY_Y + centre(1) - 1.6, cx + 1.6, ARRAY_Y + centre(16) + 1.6)
+
 # Dummy plates and top plates are joined into one VSS ring. The bottom row runs on across
 # the whole switch row, and TopVia1 between the dummies ties the TopMetal1 ring to it.
+# The side columns of the ring are set outwards, just covering the dummies' own TopMetal1
+# pads, so that the edge strips of the top plate can reach further over their units.
 last = ARRAY_X + SIDE * PITCH - 0.4
 top_edge = ARRAY_Y + SIDE * PITCH - 0.4
 box("M5", -5.0, ARRAY_Y, ROW_WIDTH + 5.0, ARRAY_Y + 3.2)
@@ -222,27 +231,28 @@ low, high = ARRAY_X + centre(0), ARRAY_X + centre(SIDE - 1)
 bottom, upper = ARRAY_Y + centre(0), ARRAY_Y + centre(SIDE - 1)
 box("TM1", low - 0.9, bottom - 0.9, high + 0.9, bottom + 0.9)
 box("TM1", low - 0.9, upper - 0.9, high + 0.9, upper + 0.9)
-box("TM1", low - 0.9, bottom - 0.9, low + 0.9, upper + 0.9)
-box("TM1", high - 0.9, bottom - 0.9, high + 0.9, upper + 0.9)
+box("TM1", low - 1.01, bottom - 0.9, low + 0.63, upper + 0.9)
+box("TM1", high - 0.63, bottom - 0.9, high + 1.01, upper + 0.9)
 for n in range(SIDE - 1):
     gap = n * PITCH + PITCH - 0.2
     for x, y in ((ARRAY_X + gap, bottom), (ARRAY_X + gap, upper), (low, ARRAY_Y + gap), (high, ARRAY_Y + gap)):
         cut("M5", x, y, 0.42)
 
 # TOP PLATE
-# TopMetal1 stays over the active units: one strip a column and two rows across the middle.
-# The two outer strips reach 1.06 um towards the dummies, as far as the spacing to the
-# dummy ring allows, to make up part of the coupling that inner units get from the strips
-# beside them.
+# TopMetal1 stays over the active units: one strip a column and two rows that join them.
+# A row strip adds about 0.08 fF to each unit under it and less to the rows beside it, so
+# the rows sit at rows 5 and 10, where the centre columns give C5, C4 and C3 the same share
+# of it as a whole column gets. The two outer strips reach 1.33 um towards the dummies, as
+# far as the spacing to the dummy ring allows.
 first, final = ARRAY_X + centre(1), ARRAY_X + centre(16)
 for column in range(1, 17):
     x = ARRAY_X + centre(column)
-    reach = (1.06 if column == 1 else 0.9, 1.06 if column == 16 else 0.9)
+    reach = (1.33 if column == 1 else 0.9, 1.33 if column == 16 else 0.9)
     box("TM1", x - reach[0], ARRAY_Y + centre(1) - 1.03, x + reach[1], ARRAY_Y + centre(16) + 1.03)
-for row in (8, 9):
+for row in (6, 11):
     y = ARRAY_Y + centre(row)
     box("TM1", first, y - 0.9, final, y + 0.9)
-label("TM1", "TOP", (first + final) / 2, ARRAY_Y + centre(8))
+label("TM1", "TOP", (first + final) / 2, ARRAY_Y + centre(6))
 
 # SWITCH ROW
 box(31, -1.0, NWELL_Y[0], ROW_WIDTH + 1.0, NWELL_Y[1])

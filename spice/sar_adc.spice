@@ -38,8 +38,10 @@ xdecap VSS VREF VCM ref_decap
 
 * WIRE LOADS
 * Estimates for the floorplan of two 256-unit arrays side by side with the comparator between them.
-xwire_top_p top_p VSS cparasitic c=25f
-xwire_top_n top_n VSS cparasitic c=25f
+* Each top plate reaches the comparator and its sampler over about 70 um of TopMetal1, which is
+* 6 fF at the kit's 5.6 aF/um2 and 37 aF/um to substrate; 10 fF allows for the landing below.
+xwire_top_p top_p VSS cparasitic c=10f
+xwire_top_n top_n VSS cparasitic c=10f
 xwire_track track VSS cparasitic c=30f
 xwire_cmp_clk cmp_clk VSS cparasitic c=10f
 xwire_cmp_p cmp_p VSS cparasitic c=5f

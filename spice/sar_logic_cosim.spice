@@ -4,7 +4,7 @@
 + dac_up_8 dac_up_7 dac_up_6 dac_up_5 dac_up_4 dac_up_3 dac_up_2 dac_up_1 dac_up_0
 + dac_dn_8 dac_dn_7 dac_dn_6 dac_dn_5 dac_dn_4 dac_dn_3 dac_dn_2 dac_dn_1 dac_dn_0
 + dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 valid VDD VSS
-+ params: dac_delay=1.5n
++ params: dac_delay=1.15n
 
 * INPUT BRIDGES
 * Thresholds at half the supply. Every bridge delay is set, because the 1 ns
@@ -23,9 +23,10 @@ alogic [clk_digital rst_n_digital slow_digital cmp_p_digital]
 .model logic_cosim d_cosim simulation="ivlng" sim_args=["build/logic/sar_logic_cosim.vvp"] delay=10p
 
 * OUTPUT DELAYS
-* The kit's cells have no delay. The DAC requests are held back by the logic's
-* budget at ss_cold (dac_delay), while TRACK and the comparator clock keep a short
-* delay. Icarus changes its outputs only at input events, and these buffers
+* The kit's cells have no delay. The DAC requests are held back so that they reach
+* the DAC drivers 1.5 ns after the CLK edge at the macro pin, the logic's budget at
+* ss_cold. The input buffer, the bridges and the x1 buffer add 0.35 ns at tt, so
+* dac_delay is 1.15 ns. TRACK and the comparator clock keep a short delay. Icarus changes its outputs only at input events, and these buffers
 * give the analog solver a breakpoint at each delayed edge.
 adelay_track track_logic track_digital clock_delay
 adelay_cmp_clk cmp_clk_logic cmp_clk_digital clock_delay

@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
-# usage: tclsh tools/results_table.tcl VALUES_CSV RUN_NAME README
+# usage: tclsh tools/results_table.tcl RUN_NAME README CONFIG VALUES_CSV [CONFIG VALUES_CSV ...]
+# CONFIG is a configuration's name under signoff/ (adc, cdac), VALUES_CSV its spec/values.csv.
 
-lassign $argv values_path run_name readme_path
-if {$readme_path eq ""} {
-    puts stderr "usage: results_table.tcl VALUES_CSV RUN_NAME README"
+set run_name [lindex $argv 0]
+set readme_path [lindex $argv 1]
+set pairs [lrange $argv 2 end]
+if {$readme_path eq "" || [llength $pairs] == 0 || [llength $pairs] % 2} {
+    puts stderr "usage: results_table.tcl RUN_NAME README CONFIG VALUES_CSV \[CONFIG VALUES_CSV ...\]"
     exit 2
 }
 
@@ -16,62 +19,70 @@ proc read_text {path} {
 
 # ROWS OF THE SPECIFICATION
 set rows {}
-set limits_text [read_text signoff/adc.limits.toml][read_text signoff/adc.toml]
-foreach chunk [lrange [split [string map [list {[[spec]]} \x01] $limits_text] \x01] 1 end] {
-    set fields {}
-    foreach key {name figure min max unit stretch} {
-        if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*$" $chunk -> value]} {
-            dict set fields $key $value
-        }
-    }
-    if {![dict exists $fields name]} {
-        error "results_table: a row without a name in the limits"
-    }
-    lappend rows $fields
-}
-
-# FIGURES
 set figures {}
-set lines [split [string trim [read_text $values_path]] \n]
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    error "results_table: $values_path does not start with the expected header"
-}
-foreach line [lrange $lines 1 end] {
-    set parts [split $line ,]
-    if {[llength $parts] != 5} {
-        error "results_table: unreadable line '$line'"
+foreach {config values_path} $pairs {
+    set limits_text [read_text signoff/$config.limits.toml][read_text signoff/$config.toml]
+    foreach chunk [lrange [split [string map [list {[[spec]]} \x01] $limits_text] \x01] 1 end] {
+        set fields {}
+        foreach key {name figure min max unit stretch} {
+            if {[regexp -line "^$key\\s*=\\s*\"?(\[^\"\\n\]*)\"?\\s*$" $chunk -> value]} {
+                dict set fields $key $value
+            }
+        }
+        if {![dict exists $fields name]} {
+            error "results_table: a row without a name in the limits"
+        }
+        dict set fields config $config
+        lappend rows $fields
     }
-    lassign $parts row where value unit netlist
-    if {![string is double -strict $value]} {
-        error "results_table: '$value' of $row is not a number"
+
+    # FIGURES
+    set lines [split [string trim [read_text $values_path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "results_table: $values_path does not start with the expected header"
     }
-    dict lappend figures $row [list $where $value $netlist]
+    foreach line [lrange $lines 1 end] {
+        set parts [split $line ,]
+        if {[llength $parts] != 5} {
+            error "results_table: unreadable line '$line'"
+        }
+        lassign $parts row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "results_table: '$value' of $row is not a number"
+        }
+        dict lappend figures $config:$row [list $where $value $netlist]
+    }
 }
 
-proc source_of {row netlist} {
-    if {[string match model_* $row]} { return model }
-    if {[string match dc_* $row] || [string match power_* $row] || $row eq "conversion_typical"} {
-        return "transistors ($netlist blocks, stdcell logic)"
+# Where each bench's figure comes from
+proc source_of {figure} {
+    set bench [lindex [split $figure .] 0]
+    switch -glob -- $bench {
+        model { return "model" }
+        logic - flow { return "RTL and gate netlist" }
+        dc_*_stdcell { return "transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors" }
+        dc_* { return "transistors: cdac_side extracted, other blocks schematic, logic co-simulated" }
+        comparator* { return "schematic" }
+        default { return "transistors: cdac_side extracted, sampler and decoupling schematic" }
     }
-    return "transistors ($netlist)"
 }
 
 set table "| row | limit | figures by corner | from |\n|---|---|---|---|\n"
 foreach fields $rows {
     set name [dict get $fields name]
+    set key [dict get $fields config]:$name
     set limit ""
     if {[dict exists $fields min]} { append limit ">= [dict get $fields min]" }
     if {[dict exists $fields max]} { append limit "<= [dict get $fields max]" }
     set unit [expr {[dict exists $fields unit] ? [dict get $fields unit] : ""}]
     if {[dict exists $fields stretch]} { append limit " (stretch)" }
-    if {[dict exists $figures $name]} {
+    if {[dict exists $figures $key]} {
         set cells {}
-        set netlist ""
-        foreach entry [dict get $figures $name] {
+        foreach entry [dict get $figures $key] {
             lassign $entry where value netlist
             lappend cells "$value $unit at $where"
         }
-        append table "| $name | $limit $unit | [join $cells {, }] | [source_of $name $netlist] |\n"
+        append table "| $name | $limit $unit | [join $cells {, }] | [source_of [dict get $fields figure]] |\n"
     } else {
         append table "| $name | $limit $unit | no figure in this run | |\n"
     }
