@@ -89,7 +89,8 @@ delay-search: netlists layout logic
 	tclsh sweeps/delay_search.tcl
 
 crossings: netlists
-	rm -rf build/crossings && mkdir -p build/crossings
+	mkdir -p build/crossings
+	rm -f $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).*.log)
 	for bench in $(CROSSING_BENCHES); do \
 		( for corner in $(CROSSINGS); do \
 			signoff sim sweeps/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \

@@ -30,6 +30,11 @@ foreach error [weights::errors $lsb_steps] step $steps {
     puts [format "group_%d_error_lsb = %+.4f" $k $error]
     incr k -1
 }
+set k 8
+foreach carry [weights::carries $lsb_steps] {
+    puts [format "carry_%d_dnl_lsb = %.4f" $k $carry]
+    incr k -1
+}
 lassign [weights::worst_dnl $lsb_steps] worst code
 puts "largest systematic DNL at code $code"
 puts [format "systematic_dnl_lsb = %.4f" [expr {abs($worst)}]]

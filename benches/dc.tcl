@@ -393,7 +393,9 @@ foreach deck $decks {
 foreach input $inputs code $codes reading $measured {
     puts [format "input %+.6f V  aimed at %4d  read %4d" $input $code $reading]
 }
-puts [format "span_v = %.4f" [expr {[lindex $inputs end] - [lindex $inputs 0]}]]
+if {[llength $inputs] > 1} {
+    puts [format "span_v = %.4f" [expr {[lindex $inputs end] - [lindex $inputs 0]}]]
+}
 if {[llength $inputs] >= 3} {
     lassign [endpoint::score $inputs $measured] worst index
     puts [format "endpoint_error_lsb = %.3f" $worst]

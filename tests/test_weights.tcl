@@ -30,6 +30,12 @@ check "larger error at the C8 carry picked" {abs($worst - 0.4) < 0.01 && $code =
 lassign [weights::worst_dnl {256.2 128 64 32 16 8 4.6 2 1}] worst code
 check "larger error at a C2 carry picked" {abs(abs($worst) - 0.6) < 0.01 && $code != 511}
 
+set carries [weights::carries {256.5 128 64 32 16 8 4 2 1}]
+check "heavy C8 shows at the C8 carry" {abs([lindex $carries 0] - 0.5) < 0.01}
+check "and not at the C1 carries" {[lindex $carries 7] < 0.01}
+set carries [weights::carries {256 128 64 32 16 8 4 2.3 1}]
+check "heavy C1 shows at the C1 carries" {abs([lindex $carries 7] - 0.3) < 0.01}
+
 # a gain on every step is no DNL and no group error
 set doubled {}
 foreach step $ideal { lappend doubled [expr {2.0 * $step}] }

@@ -71,3 +71,20 @@ proc weights::errors {steps} {
     }
     return $errors
 }
+
+# Largest DNL in size at the carries into each group, from group 8 down to group 0:
+# the codes just below a step of bit k+1 that leaves the higher bits alone,
+# c = m * 2^(k+1) - 1 with m odd.
+proc weights::carries {steps} {
+    set dnl [weights::dnl $steps]
+    set result {}
+    for {set k 8} {$k >= 0} {incr k -1} {
+        set period [expr {1 << ($k + 1)}]
+        set worst 0.0
+        for {set code [expr {$period - 1}]} {$code <= 1022} {incr code [expr {2 * $period}]} {
+            set worst [expr {max($worst, abs([lindex $dnl [expr {$code - 1}]]))}]
+        }
+        lappend result $worst
+    }
+    return $result
+}
