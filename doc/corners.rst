@@ -1,0 +1,121 @@
+Corners, crossings and long runs
+================================
+
+Every converter row runs in CI at tt, ss_cold and ff_hot (``signoff run
+signoff/adc.toml``). The runs below are too long for CI or lie outside its
+three corners. Each is a make target, and its figures here come from the
+run named with it, on 2026-12-24.
+
+Crossings
+---------
+
+``make crossings`` runs the four shortest block benches once at every
+crossing of process, supply, temperature and passives that the
+specification's ranges allow beyond the three corners, from
+``sweeps/crossings.toml``: ss at 85 C and 1.08 V (``ss_hot_low``), ff at
+-40 C and 1.32 V (``ff_cold_high``), ff at 85 C and 1.08 V
+(``ff_hot_low``), sf and fs at 1.08 V cold and hot, ss with bcs passives
+(``ss_cold_bcs``) and ff with wcs passives (``ff_hot_wcs``). The sf and fs
+corners pit the PMOS VREF switch against the NMOS ground and VCM switches,
+and the comparator's PMOS reset against its NMOS pair. Every block met
+every row at every crossing, so no row was added and none is pending.
+
+The DAC benches ran on the extracted ``cdac_side`` and the others on
+schematics. The ``sampler`` runs at ``ss_hot_low``, ``ff_cold_high``,
+``ff_hot_low``, ``sf_cold`` and ``sf_hot`` were made before that bench
+gained its 10 fF top-plate wire load. The held-leakage figures come without device
+mismatch, which the CI row adds at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ff_cold_high
+     - ff_hot_low
+     - ff_hot_wcs
+     - fs_cold
+     - fs_hot
+     - sf_cold
+     - sf_hot
+     - ss_cold_bcs
+     - ss_hot_low
+   * - comparator_decision
+     - 0.32515 ns
+     - 0.46416 ns
+     - 0.3455 ns
+     - 0.65007 ns
+     - 0.59556 ns
+     - 0.62921 ns
+     - 0.60078 ns
+     - 0.78757 ns
+     - 0.77897 ns
+   * - dac_c8_settling
+     - 3.7902 ns
+     - 3.8736 ns
+     - 4.1213 ns
+     - 4.11 ns
+     - 4.1643 ns
+     - 4.0456 ns
+     - 4.0515 ns
+     - 4.1035 ns
+     - 4.3974 ns
+   * - dac_reset_settling
+     - 4.2363 ns
+     - 5.9308 ns
+     - 5.1271 ns
+     - 5.5809 ns
+     - 6.3153 ns
+     - 6.6151 ns
+     - 7.0039 ns
+     - 7.165 ns
+     - 7.729 ns
+   * - held_leakage
+     - 0.0019958 mV
+     - 0.238236 mV
+     - 0.218908 mV
+     - 0.00262606 mV
+     - 0.108929 mV
+     - 0.00283614 mV
+     - 0.0133404 mV
+     - 0.00325631 mV
+     - 0.00210084 mV
+   * - sampler_sfdr
+     - 82.15 dB
+     - 81.37 dB
+     - 83.64 dB
+     - 78.25 dB
+     - 80.87 dB
+     - 76.62 dB
+     - 79.6 dB
+     - 75.31 dB
+     - 78.64 dB
+   * - sampler_device_voltage
+     - 1.5104 V
+     - 1.3595 V
+     - 1.453 V
+     - 1.4466 V
+     - 1.3839 V
+     - 1.4873 V
+     - 1.4306 V
+     - 1.5187 V
+     - 1.4584 V
+
+Whole-converter sets with stdcell logic
+---------------------------------------
+
+In CI the DC sets at ss_cold and ff_hot co-simulate the logic in Icarus.
+``make corner-sets`` runs the same sets with the logic as the kit's stdcell
+transistors instead, from ``sweeps/corners.toml``.
+
+CORNER_SETS_TABLE
+
+DAC-request delay
+-----------------
+
+``make delay-search`` runs the co-simulated 8-input fast set at ss_cold with
+longer DAC-request delays, in coarse steps up to the first miss and then by
+halving the gap. The delay is the logic's ``dac_delay`` parameter. The
+buffers and bridges behind it add about 0.35 ns at tt, so the 1.15 ns of the
+CI runs stands for 1.5 ns at the DAC drivers.
+
+DELAY_TABLE

@@ -140,18 +140,25 @@ for a parallel run above 1 um. `make check` prints its figures.
 
 | bench | circuit | prints | CPU at tt |
 |---|---|---|---|
-| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V | 7 s |
-| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv` | 2.7 min |
-| `dac_settling` | one DAC half behind the sampler | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 16 s |
-| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1.0 min a sample, 8 samples |
-| `dc_fast` | block run for two code edges, then the whole converter with its stdcell logic | `endpoint_error_lsb`, `power_uw`, codes | 43 min |
-| `dc_slow` | the same at 1 MS/s | `endpoint_error_lsb`, `power_uw`, codes | 55 min |
+| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V and at the corner supply | 7 s |
+| `comparator_offset` | the same, bisection on the input | `offset_mv`, 30 mismatch samples at tt and ss_cold | about 10 s a sample |
+| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv`, `device_max_v` | 3 min |
+| `dac_settling` | both DAC halves, each behind its sampler, C8 step | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 34 s |
+| `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 2 min |
+| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1 min a sample, 8 samples at ff_hot |
+| `dc_fast_stdcell` | block run for two code edges, then the whole converter with stdcell logic, 8 inputs | `endpoint_error_lsb`, `power_uw` | 50 min |
+| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511 | `power_uw` | 24 min |
+| `dc_fast` | block run, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct` | 25 min |
+| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct` | 27 min |
 
-The CPU column is the user time of one `signoff sim` of the bench at tt on
-this machine, summed over the parallel ngspice runs of the DC benches (the
-leakage bench at ff_hot, its only corner). Each bench's `minutes` in
-`signoff/adc.toml` is about twice that time. A whole `signoff run` starts
-about 26 ngspice processes on the 8 cores, so the configuration sets
-`patience = 3`, which triples every time-out. The whole run took 43 min of
-wall time and 342 min of CPU on 8 cores (`.ci/run` on a clean clone,
-2026-12-24). The stdcell logic takes about 85% of the time of a DC run.
+The CPU column is the user time of one `signoff sim` of the bench at tt,
+summed over the parallel ngspice runs of the DC benches, measured while
+other simulations shared the 8 cores (the leakage bench at ff_hot, its only
+corner). In conversion decks like those of the DC benches, run alone at
+tt, the co-simulated logic cut three fast conversions from 923 s to 270 s
+of CPU and one slow conversion from 982 s to 248 s, with the same codes and
+every logic edge in the same CLK half-cycle. The co-simulated
+decks use KLU, which gave the same codes and edges as the default solver.
+Each bench's `minutes` in `signoff/adc.toml` is about its measured wall
+time in a loaded run, and `patience = 2` doubles it, so a time-out means a
+run that hangs.
