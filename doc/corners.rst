@@ -107,7 +107,26 @@ In CI the DC sets at ss_cold and ff_hot co-simulate the logic in Icarus.
 ``make corner-sets`` runs the same sets with the logic as the kit's stdcell
 transistors instead, from ``sweeps/corners.toml``.
 
-CORNER_SETS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - ss_cold
+     - ff_hot
+   * - 8 inputs at 5 MS/s
+     - 0.5 LSB, every code as aimed (13 to 1010, 1.902 V)
+     - no figure: run 3 of 4 (inputs 7 and 8) stopped at 334 ns with
+       "timestep too small" on node vref
+   * - 4 inputs at 1 MS/s
+     - 0.5 LSB, every code as aimed (13 to 1010, 1.902 V)
+     - 0.5 LSB, every code as aimed (12 to 1011, 1.900 V)
+
+A set read as aimed scores 0.5 LSB, because each conversion is scored by
+the farthest that its reading allows it to lie from the endpoint line. The
+ff_hot fast set is a simulator failure, not a wrong code: the three runs
+that finished read their codes as aimed. The two ss_cold sets ran on
+the drawn array before its last weight balance, which moved no group by
+more than 0.12 LSB, and the ff_hot sets on the final array.
 
 DAC-request delay
 -----------------
@@ -118,4 +137,34 @@ halving the gap. The delay is the logic's ``dac_delay`` parameter. The
 buffers and bridges behind it add about 0.35 ns at tt, so the 1.15 ns of the
 CI runs stands for 1.5 ns at the DAC drivers.
 
-DELAY_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - dac_delay
+     - endpoint score at ss_cold
+     - codes
+   * - 2.15 ns
+     - 0.5 LSB
+     - all as aimed
+   * - 3.15 ns
+     - 0.5 LSB
+     - all as aimed
+   * - 4.15 ns
+     - 0.5 LSB
+     - all as aimed
+   * - 5.15 ns
+     - 0.5 LSB
+     - all as aimed
+   * - 5.65 ns
+     - 0.5 LSB
+     - all as aimed
+   * - 6.15 ns
+     - 1.5 LSB (missed)
+     - 155 for 156 and 868 for 867
+
+The set still converts with the requests 5.65 ns after their edge, about
+6.0 ns at the DAC drivers, and fails at 6.15 ns. That margin is wider than
+the C8 settling alone suggests (4.7 ns to 0.25 LSB at ss_cold, of the
+8.3 ns low phase), because every input sits at a code centre, so a residue
+has to reach half an LSB before a code changes. The 1.5 ns budget that the
+flow's SDC will hold stands well inside it.

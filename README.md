@@ -134,7 +134,14 @@ make delay-search # largest DAC-request delay that still converts at ss_cold, ou
 distance from an N+ area outside a well to a substrate tie (LU.b, 20 um),
 and the smallest space beside a wide Metal1 to Metal5 or TopMetal2 line. It
 follows the kit's rule text, in which the Metal1 space of 0.22 um also asks
-for a parallel run above 1 um. `make check` prints its figures.
+for a parallel run above 1 um. The kit's own DRC deck, with its default
+shielding, does not report the space between two wide lines, so the script
+measures with shielding off. `make check` prints its figures. On the drawn
+cell the farthest N+ point lies 6.9 um from a substrate tie, and the
+smallest spaces beside wide lines are 0.27 um on Metal1, 0.75 um on Metal2,
+0.40 um on Metal3, 0.46 um on Metal4 and 0.40 um on Metal5. No line is
+wider than 10 um and there is no TopMetal2, so the 0.6 um and 5 um rules
+have nothing to judge (`make rules`, 2026-12-24).
 
 ## Benches
 
