@@ -124,7 +124,10 @@ transistors instead, from ``sweeps/corners.toml``.
 A set read as aimed scores 0.5 LSB, because each conversion is scored by
 the farthest that its reading allows it to lie from the endpoint line. The
 ff_hot fast set is a simulator failure, not a wrong code: the three runs
-that finished read their codes as aimed. The two ss_cold sets ran on
+that finished read their codes as aimed, and run 3 alone, rerun by hand
+from its deck with ``.option rshunt=1e12`` added (1 Tohm from every node to
+ground, 0.5 pA on a held top plate), finished and read 868 and 1011, the
+codes aimed at. The make target does not carry that option. The two ss_cold sets ran on
 the drawn array before its last weight balance, which moved no group by
 more than 0.12 LSB, and the ff_hot sets on the final array.
 

@@ -145,8 +145,9 @@ listed after them (L1 to L6).
      - The co-simulated DAC requests arrive 1.5 ns after their edge, the
        logic's budget at ss_cold, while TRACK and the comparator clock keep
        0.1 ns. The flow's SDC will hold the real logic to the same 1.5 ns.
-     - ``dc_fast`` and ``dc_slow`` at ss_cold; ``make delay-search``;
-       ``flow_setup_slow`` is pending with the flow
+     - ``dc_fast`` and ``dc_slow`` at ss_cold; ``make delay-search``
+       (the fast set converts up to 5.65 ns and fails at 6.15 ns, see
+       ``doc/corners.rst``); ``flow_setup_slow`` is pending with the flow
    * - DR10
      - The stdcell power runs drove every clock pin from the 50 ohm CLK
        source, so the clock net's charge was not counted at VDD.
@@ -173,6 +174,8 @@ listed after them (L1 to L6).
      - medium
      - ``dc_slow_stdcell`` converts one input, at code 511. The corner sets
        co-simulate the logic, and the mismatch rows use 3 and 5 samples.
+       The full stdcell sets at ss_cold and ff_hot run outside CI
+       (``make corner-sets``).
      - CPU time of every bench and CI wall time in the README
    * - DR13
      - ``dac_settling`` stepped C8 on one half and held that plate to

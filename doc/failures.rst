@@ -155,3 +155,14 @@ floorplan. With the array drawn, the route from each array to the
 comparator and its sampler is about 70 um of TopMetal1, 6 fF at the kit's
 extraction figures, so the estimate is now 10 fF on each top plate in the
 converter and in every bench that stands in for it.
+
+Stdcell fast set stopped at ff_hot
+----------------------------------
+
+In ``make corner-sets`` one of the four runs of the stdcell fast set at
+ff_hot stopped at 334 ns with "timestep too small" on node vref, with
+ngspice's default solver. It is a simulator failure and not a wrong code,
+because the same deck rerun with ``.option rshunt=1e12`` finished and read
+the aimed codes (``doc/corners.rst``). That set is not part of CI, which
+co-simulates the logic at ff_hot. The option has not been added to the
+benches yet, so the record keeps the failed run.
