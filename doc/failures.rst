@@ -166,3 +166,15 @@ because the same deck rerun with ``.option rshunt=1e12`` finished and read
 the aimed codes (``doc/corners.rst``). That set is not part of CI, which
 co-simulates the logic at ff_hot. The option has not been added to the
 benches yet, so the record keeps the failed run.
+
+Mismatch samples of the fast set ran past the code range
+--------------------------------------------------------
+
+In the first CI run the row ``dc_linearity_fast_mismatch`` got no figure
+from two of its three samples at tt. Their block runs found the converter
+offset by -26 and +27 mV (about 14 LSB), so the input of +0.95 V, or of
+-0.95 V, would have read code 1025, or -2. The set was placed about 0 V.
+It is now placed about the converter's own mid-scale, the edge of code 512
+from the block run, which leaves the nominal runs as they were and keeps a
+sample's set inside the code range. The offset is reported untrimmed
+(``offset_lsb``) and is not held to a limit.

@@ -96,6 +96,14 @@ set codes [endpoint::codes $low 15 $high 1009 4 1.9]
 set inputs [endpoint::centres $low 15 $high 1009 $codes]
 check "gain 1.023 widens the codes" {[lindex $codes 0] == 13 && [lindex $codes end] == 1010}
 check "gain 1.023 set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
+# an offset of 14 LSB moves the set along with the code range
+set offset [expr {14 * $lsb}]
+set low [expr {(15 - 512) * $lsb / 1.023 - $offset}]
+set high [expr {(1009 - 512) * $lsb / 1.023 - $offset}]
+set codes [endpoint::codes $low 15 $high 1009 4 1.9]
+set inputs [endpoint::centres $low 15 $high 1009 $codes]
+check "offset set keeps the codes of no offset" {$codes eq {13 346 677 1010}}
+check "offset set moves by the offset" {abs([lindex $inputs 0] + [lindex $inputs end] + 2 * $offset) < $lsb}
 raises "set past the end of the range" { endpoint::codes [expr {-0.9 * 1.02}] 15 [expr {0.9 * 1.02}] 1009 4 2.1 }
 
 # BAD INPUT

@@ -72,8 +72,10 @@ proc endpoint::score {inputs codes} {
 }
 
 # Codes of a DC set of count inputs, given two measured code edges: the code centres
-# nearest to evenly spaced voltages from -span/2 to +span/2, with the two end codes
-# rounded outward so that the set spans at least span volts.
+# nearest to evenly spaced voltages from -span/2 to +span/2 about the converter's own
+# mid-scale (the edge of code 512), with the two end codes rounded outward so that
+# the set spans at least span volts. Without offset the set runs from -span/2 to
+# +span/2 V; with one it moves along, so that it stays inside the code range.
 proc endpoint::codes {edge_low code_low edge_high code_high count span} {
     foreach value [list $edge_low $code_low $edge_high $code_high $count $span] { check_number $value edge }
     if {$code_high <= $code_low || $edge_high <= $edge_low} {
@@ -83,9 +85,10 @@ proc endpoint::codes {edge_low code_low edge_high code_high count span} {
         error "endpoint: a set needs two inputs and a span"
     }
     set lsb [expr {double($edge_high - $edge_low) / ($code_high - $code_low)}]
+    set middle [expr {$edge_low + (512 - $code_low) * $lsb}]
     set codes {}
     for {set k 0} {$k < $count} {incr k} {
-        set target [expr {-0.5 * $span + $span * $k / ($count - 1)}]
+        set target [expr {$middle - 0.5 * $span + $span * $k / ($count - 1)}]
         set position [expr {($target - $edge_low) / $lsb + $code_low - 0.5}]
         if {$k == 0} {
             set code [expr {int(floor($position))}]
