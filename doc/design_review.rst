@@ -204,10 +204,11 @@ listed after them (L1 to L6).
        full scale against 95%.
      - high
      - Inputs at the code centres nearest to evenly spaced voltages from
-       -0.95 to +0.95 V, end codes rounded outward; the bench stops when the
-       end inputs are less than 1.90 V apart.
-     - ``tests/test_endpoint.tcl`` (set placement at gain 1.000 and 1.023);
-       the DC benches print ``span_v``
+       -0.95 to +0.95 V about the converter's own mid-scale, end codes
+       rounded outward; the bench stops when the end inputs are less than
+       1.90 V apart.
+     - ``tests/test_endpoint.tcl`` (set placement at gain 1.000 and 1.023,
+       and with a 14 LSB offset); the DC benches print ``span_v``
    * - L2
      - Signoff does not check voltages across devices, and the bootstrapped
        switch lifts its gate to about 2.0 V at ff_hot.
