@@ -10,6 +10,8 @@ if {$readme_path eq "" || [llength $pairs] == 0 || [llength $pairs] % 2} {
     exit 2
 }
 
+package require csv
+
 proc read_text {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -42,7 +44,7 @@ foreach {config values_path} $pairs {
         error "results_table: $values_path does not start with the expected header"
     }
     foreach line [lrange $lines 1 end] {
-        set parts [split $line ,]
+        set parts [csv::split $line]
         if {[llength $parts] != 5} {
             error "results_table: unreadable line '$line'"
         }

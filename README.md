@@ -31,13 +31,13 @@ step moves a single unit on one side only, which gives 10 bits from 256 units.
 <!-- results begin -->
 | row | limit | figures by corner | from |
 |---|---|---|---|
-| conversion_typical | <= 1.0 LSB | 0.0 LSB at tt | transistors (schematic blocks, stdcell logic) |
-| dc_linearity_fast | <= 1.0 LSB | 0.0 LSB at tt, 0.0 LSB at ss_cold, 0.0 LSB at ff_hot | transistors (schematic blocks, stdcell logic) |
-| dc_linearity_slow | <= 1.0 LSB | 0.0 LSB at tt, 0.0 LSB at ss_cold, 0.0 LSB at ff_hot | transistors (schematic blocks, stdcell logic) |
-| comparator_decision | <= 5.0 ns | 0.61772 ns at tt vdd=1.08, 0.7855 ns at ss_cold vdd=1.08, 0.45918 ns at ff_hot vdd=1.08 | transistors (schematic) |
-| sampler_sfdr | >= 66.0 dB | 85.25 dB at tt, 78.26 dB at ss_cold, 84.19 dB at ff_hot | transistors (schematic) |
-| power_fast | <= 250.0 uW | 103.83 uW at tt | transistors (schematic blocks, stdcell logic) |
-| power_slow | <= 60.0 uW | 32.07 uW at tt | transistors (schematic blocks, stdcell logic) |
+| conversion_typical | <= 1.0 LSB | 0.5 LSB at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
+| dc_linearity_fast | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| dc_linearity_slow | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| comparator_decision | <= 5.0 ns | 0.61772 ns at tt vdd=1.08, 0.7855 ns at ss_cold vdd=1.08, 0.45918 ns at ff_hot vdd=1.08 | schematic |
+| sampler_sfdr | >= 66.0 dB | 81.45 dB at tt, 75.75 dB at ss_cold, 82.66 dB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| power_fast | <= 250.0 uW | 115.68 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
+| power_slow | <= 60.0 uW | 38.15 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
 | model_dnl_yield | >= 99.0 % | no figure in this run | |
 | model_sndr | >= 55.0 dB | no figure in this run | |
 | model_sfdr | >= 70.0 (stretch) dB | no figure in this run | |
@@ -50,11 +50,19 @@ step moves a single unit on one side only, which gives 10 bits from 256 units.
 | flow_hold_slow | >= 0.0 ns | no figure in this run | |
 | flow_setup_fast | >= 0.0 ns | no figure in this run | |
 | flow_hold_fast | >= 0.0 ns | no figure in this run | |
-| dac_c8_settling | <= 6.8 ns | 3.0543 ns at tt, 3.5446 ns at ss_cold, 2.7935 ns at ff_hot | transistors (schematic) |
-| dac_reset_settling | <= 25.0 ns | 6.5156 ns at tt, 9.1365 ns at ss_cold, 5.4578 ns at ff_hot | transistors (schematic) |
-| held_leakage | <= 1.0 mV | 0.301471 mV at ff_hot sample 1, 0.132878 mV at ff_hot sample 2, 0.0761556 mV at ff_hot sample 3, 0.206198 mV at ff_hot sample 4, 0.377522 mV at ff_hot sample 5, 0.285505 mV at ff_hot sample 6, 0.565547 mV at ff_hot sample 7, 0.248425 mV at ff_hot sample 8 | transistors (schematic) |
+| comparator_decision_supply | <= 5.0 ns | 0.48418 ns at tt, 0.7855 ns at ss_cold, 0.33245 ns at ff_hot | schematic |
+| comparator_offset_spread |  (stretch) mV | 8.350681144308098 mV at tt, sigma of 30 samples, 7.450896563458529 mV at ss_cold, sigma of 30 samples | schematic |
+| sampler_device_voltage | <= 1.65 V | 1.4829 V at tt, 1.5375 V at ss_cold, 1.4458 V at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| sampler_sfdr_mismatch | >= 66.0 dB | 81.21 dB at tt sample 1, 81.38 dB at tt sample 2, 81.24 dB at tt sample 3, 81.34 dB at tt sample 4, 81.58 dB at tt sample 5 | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dc_linearity_fast_mismatch | <= 1.0 LSB | 0.5 LSB at tt sample 1, 0.5 LSB at tt sample 2, 0.5 LSB at tt sample 3 | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| top_plate_parasitic | <= 3.0 % | 2.597 % at tt, 2.403 % at ss_cold, 2.679 % at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| dac_c8_settling | <= 6.8 ns | 4.0295 ns at tt, 4.6854 ns at ss_cold, 3.5751 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dac_systematic_dnl | <= 0.2 LSB | 0.0293 LSB at tt, 0.0267 LSB at ss_cold, 0.0292 LSB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dac_reset_settling | <= 25.0 ns | 4.9435 ns at tt, 7.9051 ns at ss_cold, 4.5268 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| held_leakage | <= 1.0 mV | 0.187816 mV at ff_hot sample 1, 0.231828 mV at ff_hot sample 2, 0.0707985 mV at ff_hot sample 3, 0.362396 mV at ff_hot sample 4, 0.339391 mV at ff_hot sample 5, 0.307459 mV at ff_hot sample 6, 0.618699 mV at ff_hot sample 7, 0.00693279 mV at ff_hot sample 8 | transistors: cdac_side extracted, sampler and decoupling schematic |
+| c8_settling | <= 6.8 ns | 4.0283 ns at tt, 4.6858 ns at ss_cold, 3.5748 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 
-Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml in CI on a clean clone, 2026-12-24 (SIGNOFF OPEN).
+Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml and signoff/cdac.toml in CI on a clean clone, 2026-12-24 (adc: SIGNOFF OPEN, cdac: SIGNOFF PASS).
 <!-- results end -->
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. The rows still open are
@@ -169,3 +177,12 @@ decks use KLU, which gave the same codes and edges as the default solver.
 Each bench's `minutes` in `signoff/adc.toml` is about its measured wall
 time in a loaded run, and `patience = 2` doubles it, so a time-out means a
 run that hangs.
+
+`.ci/run` on a clean clone took 42.4 min of wall time on 8 cores
+(2,543 s, 2026-12-24), above the 30 minute aim. The `signoff/adc.toml` run
+takes 41 of them. What holds it up is the whole converter: the co-simulated
+fast and slow sets at three corners with the three mismatch samples of the
+fast set, about 25 CPU minutes each, and the slow stdcell power run, one
+ngspice process of about 24 CPU minutes that cannot be split. The
+`signoff/cdac.toml` run (DRC, LVS, extraction, the settling row and the
+layout fault) takes about one minute.
