@@ -41,8 +41,21 @@ build/logic/sar_logic_cosim.vvp: spice/sar_logic_cosim.v build/logic/sar_logic_n
 		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v \
 		> build/logic/sar_logic_cosim.log 2>&1 || { cat build/logic/sar_logic_cosim.log; exit 1; }
 
+# FLOW
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sar_logic/base
+
+.PHONY: flow
+
+flow: build/flow/sar_logic_final.spice
+
+$(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.spef &: rtl/sar_logic.sv $(wildcard flow/*)
+	flow/run.sh
+
+build/flow/sar_logic_final.spice: $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.spef synth/final_spice.tcl
+	openroad -exit -no_init -no_splash synth/final_spice.tcl
+
 # TYPICAL CONVERSION
-typical: netlists logic
+typical: netlists logic flow
 	signoff sim signoff/adc.toml dc_fast_stdcell --corner tt
 
 # TESTS AND SIGN-OFF
@@ -52,13 +65,15 @@ test: logic
 	$(PYTHON_EXE) tests/test_kit_rules.py
 	tclsh tests/test_power.tcl
 	tclsh tests/test_spectrum.tcl
-	tclsh tests/run_logic_reset.tcl
+	tclsh tests/test_linearity.tcl
+	tclsh tests/test_model.tcl
+	tclsh tests/test_block_fits.tcl
 
 rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py build/gds/cdac_side.gds cdac_side > build/gds/kit_rules.txt; \
 		status=$$?; cat build/gds/kit_rules.txt; exit $$status
 
-check: netlists layout logic test rules
+check: netlists layout logic flow test rules
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -98,6 +113,39 @@ crossings: netlists
 	done; wait
 	tclsh tools/crossings_table.tcl build/crossings > build/crossings/table.rst
 	cat build/crossings/table.rst
+
+# PLOTS (OUTSIDE CI)
+# The power figures are taken from the typical stdcell runs in their default
+# folders, as "make typical" and signoff sim leave them, unless build/plots/power.txt
+# is newer or the only one there.
+PLOTS := build/plots
+PLOT_ENV := build/plotenv
+STDCELL_LOGS := $(foreach mode,fast slow,build/signoff/adc.sim.dc_$(mode)_stdcell/spec/dc_$(mode)_stdcell/tt/command.log)
+
+.PHONY: plots
+
+plots: netlists layout $(PLOT_ENV)/installed $(PLOTS)/power.txt
+	signoff sim signoff/adc.toml model --corner tt --samples 0 --out $(PLOTS)/model_run
+	tclsh tools/model_curves.tcl $(PLOTS)/model_run/spec/model/tt/model_params.txt $(PLOTS)
+	signoff sim signoff/adc.toml comparator --corner tt --samples 0 --out $(PLOTS)/comparator_run
+	tclsh sweeps/comparator_sweep.tcl $(PLOTS)/comparator_run $(PLOTS)/comparator_decision.txt
+	$(PLOT_ENV)/bin/python doc/plots.py --out doc --dnl-inl $(PLOTS)/model_dnl_inl.txt \
+		--spectrum $(PLOTS)/model_spectrum.txt --comparator $(PLOTS)/comparator_decision.txt \
+		--power $(PLOTS)/power.txt
+
+$(PLOT_ENV)/installed:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install matplotlib==3.11.2 numpy==2.4.6
+	touch $@
+
+$(PLOTS)/power.txt: $(wildcard $(STDCELL_LOGS))
+	mkdir -p $(PLOTS)
+	for mode in fast slow; do \
+		log=build/signoff/adc.sim.dc_$${mode}_stdcell/spec/dc_$${mode}_stdcell/tt/command.log; \
+		test -s $$log || { echo "plots: no $$log; run dc_$${mode}_stdcell at tt or write $@" >&2; exit 1; }; \
+		sed -n "s/^power_\([a-z_]*uw\) *=/$${mode}_power_\1 =/p" $$log; \
+	done > $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build

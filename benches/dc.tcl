@@ -4,6 +4,7 @@
 set root [pwd]
 source [file join $root tools endpoint.tcl]
 source [file join $root tools power.tcl]
+source [file join $root tools model.tcl]
 
 lassign $argv mode logic inputs_wanted
 if {$inputs_wanted eq ""} { set inputs_wanted set }
@@ -15,7 +16,7 @@ switch -- $mode {
 # KLU stopped a stdcell run at tt with "timestep too small" on the clock input, so
 # those runs keep ngspice's default solver.
 switch -- $logic {
-    stdcell { set logic_netlist [file join $root build logic sar_logic.spice]; set solver "" }
+    stdcell { set logic_netlist [file join $root build flow sar_logic_final.spice]; set solver "" }
     cosim { set logic_netlist [file join $root spice sar_logic_cosim.spice]; set solver ".option klu" }
     default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
 }
@@ -65,185 +66,13 @@ set release_ns [expr {$release_cycle * $clock_ns + 4.0}]
 set first_track_cycle 3
 set first_track_ns [expr {($release_cycle + $first_track_cycle) * $clock_ns}]
 
-proc run_decks {decks} {
-    global directory
-    set channels {}
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        set channel [open [list |ngspice -b [file join $directory $deck] -o [file join $directory $log] 2>@1] r]
-        lappend channels $channel $deck
-    }
-    set failed {}
-    foreach {channel deck} $channels {
-        read $channel
-        if {[catch {close $channel} message]} {
-            lappend failed $deck
-        }
-    }
-    return $failed
-}
+source [file join $root benches block_run.tcl]
 
-proc read_log {deck} {
-    global directory
-    set handle [open [file join $directory [file rootname $deck].log] r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{Timestep too small} {[Ee]rror}} {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
-            error "dc: $deck: $line"
-        }
-    }
-    return $text
-}
-
-proc value {text name deck} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number] || ![string is double -strict $number]} {
-        error "dc: $deck printed no $name"
-    }
-    return $number
-}
-
-proc header {} {
-    global env stdcells
-    return "* dc bench
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-.include $stdcells
-"
-}
-
-proc write_file {name text} {
-    global directory
-    set handle [open [file join $directory $name] w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# BLOCK RUN: TWO CODE EDGES
-# Samplers, DAC and comparator alone, with the DAC set as for the last comparison of
-# code_low - 1 and code_high - 1. Bisection on the differential input finds where the
-# decision flips, which is where the code steps to code_low and code_high.
-# The last comparison only separates an even code from the odd one above it, so
-# each edge is taken at an odd code (997 for the top code 996).
-set code_low 15
-set code_high 1009
-set steps 12
-set span_lsb 32.0
-set nominal_gain 1.025
-
-proc edge_deck {code} {
-    global vdd vcm lsb_ideal steps span_lsb nominal_gain
-    set state [expr {$code - 1}]
-
-    # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
-    set up_p {}
-    set dn_p {}
-    for {set k 8} {$k >= 0} {incr k -1} {
-        set bit [expr {($state >> ($k + 1)) & 1}]
-        if {$bit} {
-            lappend dn_p set; lappend up_p 0
-        } else {
-            lappend dn_p 0; lappend up_p set
-        }
-    }
-    set up_n [lreplace $dn_p end end 0]
-    set dn_n [lreplace $up_p end end 0]
-
-    # The samplers, DAC halves and comparator come first and in the order of sar_adc,
-    # because ngspice draws mismatch in instance order. A mismatch sample then gets the
-    # same devices here as in its conversion runs.
-    set text [header]
-    append text "
-xsample_p vdd 0 track inp inn top_p bootstrap_switch
-xsample_n vdd 0 track inn inp top_n bootstrap_switch
-xdac_p vdd 0 vref vcm top_p $up_p $dn_p cdac_side
-xdac_n vdd 0 vref vcm top_n $up_n $dn_n cdac_side
-xcompare vdd 0 cmp_clk top_p top_n cmp_p cmp_n comparator
-
-vvdd vdd 0 pwl(0 0 2n {vdd})
-vvref vref_src 0 pwl(0 0 2n {vref})
-vvcm vcm_src 0 pwl(0 0 2n {vcm})
-rref vref_src vref 50
-rcm vcm_src vcm 50
-xdecap 0 vref vcm ref_decap
-.param vd=0
-vinp inp_src 0 {vcm + vd / 2}
-vinn inn_src 0 {vcm - vd / 2}
-rinp inp_src inp 50
-rinn inn_src inn 50
-
-xwire_top_p top_p 0 cparasitic c=10f
-xwire_top_n top_n 0 cparasitic c=10f
-xload_p cmp_p_load cmp_p vdd 0 sg13g2_inv_1
-xload_n cmp_n_load cmp_n vdd 0 sg13g2_inv_1
-
-vtrack track_src 0 pwl(0 0 30n 0 30.5n {vdd} 55n {vdd} 55.5n 0)
-rtrack track_src track_b 50
-xtrack_1 track_n track_b vdd 0 sg13g2_inv_1
-xtrack_2 track track_n vdd 0 sg13g2_inv_4
-vclock clock_src 0 pwl(0 {vdd} 66n {vdd} 66.5n 0 75n 0 75.5n {vdd})
-rclock clock_src clock_b 50
-xclock cmp_clk clock_b vdd 0 sg13g2_inv_2
-vset set_src 0 pwl(0 {vdd} 57n {vdd} 57.5n 0)
-rset set_src set_b 50
-xset set set_b vdd 0 sg13g2_inv_1
-"
-    set centre [expr {($code - 512) * $lsb_ideal / $nominal_gain}]
-    set low [expr {$centre - $span_lsb * $lsb_ideal}]
-    set high [expr {$centre + $span_lsb * $lsb_ideal}]
-    append text "
-.tran 0.5n 70n uic
-.save v(cmp_p) v(cmp_n)
-.control
-let low = $low
-let high = $high
-let count = 0
-while count < $steps
-  let middle = (low + high) / 2
-  alterparam vd = \$&middle
-  reset
-  run
-  meas tran decision find v(cmp_p) at=69n
-  meas tran other find v(cmp_n) at=69n
-  if abs(decision - other) < [expr {0.5 * $vdd}]
-    echo unresolved decision at vd = \$&middle
-    quit 1
-  end
-  if decision > other
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let count = count + 1
-end
-let edge = (low + high) / 2
-echo edge = \$&edge
-echo first = $low
-echo last = $high
-.endc
-.end
-"
-    return $text
-}
-
-write_file edge_low.sp [edge_deck $code_low]
-write_file edge_high.sp [edge_deck $code_high]
-set failed [run_decks {edge_low.sp edge_high.sp}]
-if {[llength $failed]} {
-    puts stderr "dc: block run failed: $failed"
+if {[catch {code_edges} edges]} {
+    puts stderr "dc: $edges"
     exit 1
 }
-foreach deck {edge_low.sp edge_high.sp} name {low high} {
-    set text [read_log $deck]
-    set edge($name) [value $text edge $deck]
-    set first [value $text first $deck]
-    set last [value $text last $deck]
-    if {abs($edge($name) - $first) < 0.1 * $lsb_ideal || abs($edge($name) - $last) < 0.1 * $lsb_ideal} {
-        puts stderr "dc: $deck: the edge lies at the end of its search range"
-        exit 1
-    }
-}
+lassign $edges edge(low) edge(high)
 if {$single_code ne ""} {
     set codes [list $single_code]
 } elseif {[catch {endpoint::codes $edge(low) $code_low $edge(high) $code_high $count $span_volts} codes]} {
@@ -383,8 +212,10 @@ foreach deck $decks {
     set from [expr {$track(1) * 1e-9}]
     set to [expr {($track(1) + $count * $period_ns) * 1e-9}]
     set total 0.0
-    foreach volts {1 5 9} amps {3 7 11} {
-        set total [expr {$total + [power::average $times [lindex $columns $volts] [lindex $columns $amps] $from $to]}]
+    foreach volts {1 5 9} amps {3 7 11} supply {vdd vref vcm} {
+        set part [power::average $times [lindex $columns $volts] [lindex $columns $amps] $from $to]
+        lappend supply_powers($supply) $part
+        set total [expr {$total + $part}]
     }
     lappend powers $total
     incr run
@@ -401,10 +232,31 @@ if {[llength $inputs] >= 3} {
     puts [format "endpoint_error_lsb = %.3f" $worst]
 }
 
+# MODEL AGREEMENT
+# The model, with noise and mismatch off and fitted to this run's two edges, converts
+# the same inputs in the same mode.
+if {[catch {
+    set image [model::build [file join $directory model]]
+    set parameters [dict create vref $env(SIGNOFF_VREF) vcm $vcm noise 0]
+    set parameters [model::fit $image $parameters $edge(low) $code_low $edge(high) $code_high]
+    set model_codes [model::convert $image $parameters $inputs $slow]
+    lassign [linearity::code_error $model_codes $measured] model_error index
+} message]} {
+    puts stderr "dc: model run failed: $message"
+    exit 1
+}
+puts "model codes: $model_codes"
+puts [format "model_error_lsb = %g" $model_error]
+
 # Power counts only where the logic is transistors too.
 if {$logic eq "stdcell"} {
     set mean_power 0.0
     foreach p $powers { set mean_power [expr {$mean_power + $p / [llength $powers]}] }
+    foreach supply {vdd vref vcm} {
+        set mean 0.0
+        foreach p $supply_powers($supply) { set mean [expr {$mean + $p / [llength $powers]}] }
+        puts [format "power_%s_uw = %.2f" $supply [expr {$mean * 1e6}]]
+    }
     puts [format "power_uw = %.2f" [expr {$mean_power * 1e6}]]
 }
 set k 0

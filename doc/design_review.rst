@@ -43,10 +43,12 @@ and ``signoff run`` of the named benches on 2026-12-23.
        15 LSB off and clips a 2.0 Vpp tone.
      - high
      - The DC benches measure the gain at each corner in their block run and
-       print it. The model is not built yet; it will take Cp from the same
-       block run and set its tone 0.5 dB below the measured full scale.
-     - ``dc_fast`` and ``dc_slow`` print ``gain``; the model agreement rows
-       are pending
+       print it. The model takes its gain and offset from two code edges of
+       its own block run and sets its tone 0.5 dB below the full scale that
+       they give.
+     - ``dc_fast`` and ``dc_slow`` print ``gain`` and ``model_error_lsb``
+       (rows ``model_agreement_fast`` and ``model_agreement_slow``); the
+       ``model`` bench prints ``full_scale_vpp`` with ``sndr_db``
    * - DR4
      - ss_cold, 1.08 V: a minimum-length NMOS input pair sits below threshold
        at 0.5 V and needs about 14 ns. An NMOS double tail resets its
@@ -77,15 +79,15 @@ and ``signoff run`` of the named benches on 2026-12-23.
        the sampling edge and kicks about 0.4 LSB onto one top plate.
      - medium
      - The comparator clock gate is open only for cycles 2 to 11.
-     - logic reset test (no comparator clock edge while tracking);
-       ``dc_fast``
+     - ``logic`` bench (no comparator clock edge while tracking or within
+       1 ns of a track edge, row ``logic_bench``); ``dc_fast``
    * - DR8
      - A VALID flop on the gated clock stays high for five CLK periods in
        slow mode.
      - medium
      - VALID comes from a flop on the free-running CLK.
-     - logic reset test (VALID one CLK cycle wide in both modes and across
-       a SLOW change)
+     - ``logic`` bench (VALID exactly one CLK cycle wide in both modes and
+       across SLOW changes at every divider phase, row ``logic_bench``)
    * - R1
      - ff_hot, slow mode, VINP 0.025 V and VINN 0.975 V: after the sample
        each cross-coupled dummy has 0.95 V across it until C8 moves, and a
@@ -115,8 +117,9 @@ and ``signoff run`` of the named benches on 2026-12-23.
        will take these steps as its group weights and draw the random
        mismatch around them.
      - ``dac_weights`` bench on the extracted array at every corner, own row
-       ``dac_systematic_dnl`` (0.2 LSB); the model that takes the measured
-       steps as its weights is pending (``model_dnl_yield``)
+       ``dac_systematic_dnl`` (0.2 LSB); the ``model`` bench takes the
+       measured steps as its group weights (``model_dnl_yield``, and its
+       ``systematic_dnl_lsb``)
 
 Review of the extended plan and of the first landing
 ----------------------------------------------------
@@ -147,26 +150,31 @@ listed after them (L1 to L6).
        0.1 ns. The flow's SDC will hold the real logic to the same 1.5 ns.
      - ``dc_fast`` and ``dc_slow`` at ss_cold; ``make delay-search``
        (the fast set converts up to 5.65 ns and fails at 6.15 ns, see
-       ``doc/corners.rst``); ``flow_setup_slow`` is pending with the flow
+       ``doc/corners.rst``); ``flow_setup_slow``, whose SDC holds every DAC
+       request, TRACK and the comparator clock to 1.5 ns after its edge at
+       the slow Liberty with the 5% derate
    * - DR10
      - The stdcell power runs drove every clock pin from the 50 ohm CLK
        source, so the clock net's charge was not counted at VDD.
      - medium
-     - CLK, RST_N and SLOW enter ``sar_adc`` through sg13g2 buffers on VDD.
-       The flow's netlist with its clock tree will replace the Yosys netlist
-       in the power runs once the flow lands.
+     - The power runs take the flow's final netlist, with its clock tree,
+       port buffers and one capacitor for each net's extracted wire
+       capacitance, in place of the Yosys netlist and the macro's own input
+       buffers. The co-simulated logic keeps sg13g2 input buffers on VDD.
      - ``power_fast`` and ``power_slow`` on ``dc_fast_stdcell`` and
-       ``dc_slow_stdcell``
+       ``dc_slow_stdcell``, which print the split by supply
    * - DR11
      - A 0.1% target per group lets C8 and the rest sit 0.26 LSB apart, a
        systematic mid-code DNL of 0.51 LSB, and with comparator noise in the
        transition levels every draw fails.
      - medium
      - The steps are measured at reltol 1e-6 and the systematic DNL that
-       they give is held to 0.2 LSB. The model will compute transition
-       levels with noise off.
+       they give is held to 0.2 LSB. The model computes each draw's
+       transition levels with noise off.
      - own row ``dac_systematic_dnl`` on the extracted array;
-       ``tests/test_weights.tcl``; ``model_dnl_yield`` is pending
+       ``tests/test_weights.tcl``; ``tests/test_linearity.tcl``;
+       ``model_dnl_yield`` and the ``model`` bench's
+       ``systematic_dnl_lsb``
    * - DR12
      - The stdcell sets at tt, six co-simulated corner sets, the block
        benches, the model points, the analog configuration, the flow and
@@ -175,7 +183,8 @@ listed after them (L1 to L6).
      - ``dc_slow_stdcell`` converts one input, at code 511. The corner sets
        co-simulate the logic, and the mismatch rows use 3 and 5 samples.
        The full stdcell sets at ss_cold and ff_hot run outside CI
-       (``make corner-sets``).
+       (``make corner-sets``). The ``model`` bench keeps its block runs
+       short (see the design failures) to stay near 5 CPU minutes a run.
      - CPU time of every bench and CI wall time in the README
    * - DR13
      - ``dac_settling`` stepped C8 on one half and held that plate to

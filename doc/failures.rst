@@ -178,3 +178,25 @@ It is now placed about the converter's own mid-scale, the edge of code 512
 from the block run, which leaves the nominal runs as they were and keeps a
 sample's set inside the code range. The offset is reported untrimmed
 (``offset_lsb``) and is not held to a limit.
+
+Clock tree balancing missed the DAC-request budget
+--------------------------------------------------
+
+The first flow runs missed setup by 0.67 ns at the slow corner on the DAC
+requests, which must reach their pins within 1.5 ns of their CLK edge. The
+stock clock tree balanced latency, so it delayed the gated trees to match
+the free-running one, and repair treated the gated clock as data for
+``cmp_clk`` and put registers behind four buffers. The tree is now built
+without latency balancing and from sg13g2_buf_8 alone (``flow/config.mk``).
+Setup then closes at both corners, with the free-running and gated
+registers about 0.6 ns apart, and hold still closes.
+
+Model bench over its CPU budget
+-------------------------------
+
+The first ``model`` bench took about 7 CPU minutes a run at tt, against
+5, because its block runs were taken at the DC benches' settings. Now the
+edges are found in 7 bisection steps over 24 LSB after 12 ns of boot
+capacitor charge, the offset search takes 8 steps, the group steps are
+45 ns apart with a 0.5 ns print step, and the tone run holds 12 samples.
+The edges moved by less than 0.05 mV and the steps by less than 1e-7 V.

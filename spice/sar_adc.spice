@@ -21,14 +21,9 @@ xdac_n VDD VSS VREF VCM top_n
 * COMPARATOR
 xcompare VDD VSS cmp_clk top_p top_n cmp_p cmp_n comparator
 
-* INPUT BUFFERS
-* The macro's own buffers on VDD, so the clock net's charge is drawn from VDD.
-xbuffer_clk clk_in CLK VDD VSS sg13g2_buf_2
-xbuffer_rst_n rst_n_in RST_N VDD VSS sg13g2_buf_1
-xbuffer_slow slow_in SLOW VDD VSS sg13g2_buf_1
-
 * LOGIC
-xlogic clk_in rst_n_in slow_in cmp_p track cmp_clk
+* Each view of the logic brings its own input buffers.
+xlogic CLK RST_N SLOW cmp_p track cmp_clk
 + up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 VALID VDD VSS sar_logic
@@ -46,7 +41,6 @@ xwire_track track VSS cparasitic c=30f
 xwire_cmp_clk cmp_clk VSS cparasitic c=10f
 xwire_cmp_p cmp_p VSS cparasitic c=5f
 xwire_cmp_n cmp_n VSS cparasitic c=5f
-xwire_clk_in clk_in VSS cparasitic c=15f
 xwire_up8 up8 VSS cparasitic c=12f
 xwire_up7 up7 VSS cparasitic c=12f
 xwire_up6 up6 VSS cparasitic c=12f

@@ -6,10 +6,17 @@
 + dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 valid VDD VSS
 + params: dac_delay=1.15n
 
+* INPUT BUFFERS
+* Kit buffers on VDD, as the flow's netlist has them, so the clock net's charge is drawn from VDD.
+xbuffer_clk clk_in clk VDD VSS sg13g2_buf_2
+xbuffer_rst_n rst_n_in rst_n VDD VSS sg13g2_buf_1
+xbuffer_slow slow_in slow VDD VSS sg13g2_buf_1
+xwire_clk_in clk_in VSS cparasitic c=15f
+
 * INPUT BRIDGES
 * Thresholds at half the supply. Every bridge delay is set, because the 1 ns
 * default would shift each logic edge against CLK.
-ainputs [clk rst_n slow cmp_p]
+ainputs [clk_in rst_n_in slow_in cmp_p]
 + [clk_digital rst_n_digital slow_digital cmp_p_digital] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 

@@ -1,0 +1,208 @@
+# Decks of the converter's blocks alone, shared by the DC and model benches. The caller
+# sets directory, vdd, vcm, lsb_ideal and stdcells.
+
+# Decks run in the project root, where the co-simulated logic finds its image,
+# unless a folder is given for decks that write files of their own.
+proc run_decks {decks {folder ""}} {
+    global directory
+    set here [pwd]
+    if {$folder ne ""} { cd $folder }
+    set channels {}
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        set channel [open [list |ngspice -b [file join $directory $deck] -o [file join $directory $log] 2>@1] r]
+        lappend channels $channel $deck
+    }
+    cd $here
+    set failed {}
+    foreach {channel deck} $channels {
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed $deck
+        }
+    }
+    return $failed
+}
+
+proc read_log {deck} {
+    global directory
+    set handle [open [file join $directory [file rootname $deck].log] r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{Timestep too small} {[Ee]rror}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "$deck: $line"
+        }
+    }
+    return $text
+}
+
+proc value {text name deck} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number] || ![string is double -strict $number]} {
+        error "$deck printed no $name"
+    }
+    return $number
+}
+
+proc header {} {
+    global env stdcells
+    return "* block run
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $stdcells
+"
+}
+
+proc write_file {name text} {
+    global directory
+    set handle [open [file join $directory $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# BLOCK RUN: TWO CODE EDGES
+# Samplers, DAC and comparator alone, with the DAC set as for the last comparison of
+# code_low - 1 and code_high - 1. Bisection on the differential input finds where the
+# decision flips, which is where the code steps to code_low and code_high.
+# The last comparison only separates an even code from the odd one above it, so
+# each edge is taken at an odd code (997 for the top code 996).
+set code_low 15
+set code_high 1009
+set steps 12
+set span_lsb 32.0
+set nominal_gain 1.025
+set track_start_ns 30.0
+
+# A time in the edge deck, in ns after the start of tracking
+proc at {offset} {
+    global track_start_ns
+    return [expr {$track_start_ns + $offset}]
+}
+
+proc edge_deck {code} {
+    global vdd vcm lsb_ideal steps span_lsb nominal_gain
+    set state [expr {$code - 1}]
+
+    # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
+    set up_p {}
+    set dn_p {}
+    for {set k 8} {$k >= 0} {incr k -1} {
+        set bit [expr {($state >> ($k + 1)) & 1}]
+        if {$bit} {
+            lappend dn_p set; lappend up_p 0
+        } else {
+            lappend dn_p 0; lappend up_p set
+        }
+    }
+    set up_n [lreplace $dn_p end end 0]
+    set dn_n [lreplace $up_p end end 0]
+
+    # The samplers, DAC halves and comparator come first and in the order of sar_adc,
+    # because ngspice draws mismatch in instance order. A mismatch sample then gets the
+    # same devices here as in its conversion runs.
+    set text [header]
+    append text "
+xsample_p vdd 0 track inp inn top_p bootstrap_switch
+xsample_n vdd 0 track inn inp top_n bootstrap_switch
+xdac_p vdd 0 vref vcm top_p $up_p $dn_p cdac_side
+xdac_n vdd 0 vref vcm top_n $up_n $dn_n cdac_side
+xcompare vdd 0 cmp_clk top_p top_n cmp_p cmp_n comparator
+
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvref vref_src 0 pwl(0 0 2n {vref})
+vvcm vcm_src 0 pwl(0 0 2n {vcm})
+rref vref_src vref 50
+rcm vcm_src vcm 50
+xdecap 0 vref vcm ref_decap
+.param vd=0
+vinp inp_src 0 {vcm + vd / 2}
+vinn inn_src 0 {vcm - vd / 2}
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+xwire_top_p top_p 0 cparasitic c=10f
+xwire_top_n top_n 0 cparasitic c=10f
+xload_p cmp_p_load cmp_p vdd 0 sg13g2_inv_1
+xload_n cmp_n_load cmp_n vdd 0 sg13g2_inv_1
+
+vtrack track_src 0 pwl(0 0 [at 0]n 0 [at 0.5]n {vdd} [at 25]n {vdd} [at 25.5]n 0)
+rtrack track_src track_b 50
+xtrack_1 track_n track_b vdd 0 sg13g2_inv_1
+xtrack_2 track track_n vdd 0 sg13g2_inv_4
+vclock clock_src 0 pwl(0 {vdd} [at 36]n {vdd} [at 36.5]n 0 [at 45]n 0 [at 45.5]n {vdd})
+rclock clock_src clock_b 50
+xclock cmp_clk clock_b vdd 0 sg13g2_inv_2
+vset set_src 0 pwl(0 {vdd} [at 27]n {vdd} [at 27.5]n 0)
+rset set_src set_b 50
+xset set set_b vdd 0 sg13g2_inv_1
+"
+    set centre [expr {($code - 512) * $lsb_ideal / $nominal_gain}]
+    set low [expr {$centre - $span_lsb * $lsb_ideal}]
+    set high [expr {$centre + $span_lsb * $lsb_ideal}]
+    append text "
+.tran 0.5n [at 40]n uic
+.save v(cmp_p) v(cmp_n)
+.control
+let low = $low
+let high = $high
+let count = 0
+while count < $steps
+  let middle = (low + high) / 2
+  alterparam vd = \$&middle
+  reset
+  run
+  meas tran decision find v(cmp_p) at=[at 39]n
+  meas tran other find v(cmp_n) at=[at 39]n
+  if abs(decision - other) < [expr {0.5 * $vdd}]
+    echo unresolved decision at vd = \$&middle
+    quit 1
+  end
+  if decision > other
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let count = count + 1
+end
+let edge = (low + high) / 2
+echo edge = \$&edge
+echo first = $low
+echo last = $high
+.endc
+.end
+"
+    return $text
+}
+
+proc write_edge_decks {} {
+    global code_low code_high
+    write_file edge_low.sp [edge_deck $code_low]
+    write_file edge_high.sp [edge_deck $code_high]
+}
+
+# The two edges from the logs of the edge decks, in volts of differential input
+proc read_edges {} {
+    global lsb_ideal
+    set edges {}
+    foreach deck {edge_low.sp edge_high.sp} {
+        set text [read_log $deck]
+        set edge [value $text edge $deck]
+        set first [value $text first $deck]
+        set last [value $text last $deck]
+        if {abs($edge - $first) < 0.1 * $lsb_ideal || abs($edge - $last) < 0.1 * $lsb_ideal} {
+            error "$deck: the edge lies at the end of its search range"
+        }
+        lappend edges $edge
+    }
+    return $edges
+}
+
+proc code_edges {} {
+    write_edge_decks
+    set failed [run_decks {edge_low.sp edge_high.sp}]
+    if {[llength $failed]} {
+        error "block run failed: $failed"
+    }
+    return [read_edges]
+}

@@ -1,0 +1,45 @@
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+REPOSITORY := $(abspath $(FLOW_DIR)/..)
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = sar_logic
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(REPOSITORY)/rtl/sar_logic.sv
+export SDC_FILE = $(FLOW_DIR)/sar_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+
+# CLOCK TREE
+# The Liberty fanout limit of 8 holds on clock nets too, hence clusters of 8.
+# Latency balancing is off: it delays the gated trees to match the free-running
+# one and adds about 0.3 ns to every DAC request, TRACK and cmp_clk, which must
+# reach their pins 1.5 ns after the CLK edge. For the same reason the tree is
+# built of buf_8 alone, which takes 0.1 ns off the gated clock's latency.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers 100 -sink_clustering_size 8 -no_insertion_delay \
+  -buf_list sg13g2_buf_8
+
+# TIMING REPAIR
+# The setup margin covers the step from estimated to extracted parasitics on
+# TRACK, which closes with little to spare.
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.05
+
+# ROUTING
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# FINAL REPORT
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+# FILL
+# Fill only: it goes in after detailed routing, where decap cells are not clean.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

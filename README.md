@@ -28,6 +28,8 @@ step moves a single unit on one side only, which gives 10 bits from 256 units.
 
 ## Results
 
+The datasheet for users of the macro, with its plots, is `doc/datasheet.rst`.
+
 <!-- results begin -->
 | row | limit | figures by corner | from |
 |---|---|---|---|
@@ -83,6 +85,7 @@ are recorded in `doc/corners.rst`, and the design failures met so far in
 | `cdac_side` | xschem, written by `tools/gen_cdac_side.tcl`; layout by `layout/cdac_side.py` | `xschem/cdac_side.sch` |
 | `ref_decap` | xschem | `xschem/ref_decap.sch` |
 | `sar_logic` | SystemVerilog on sg13g2_stdcell | `rtl/sar_logic.sv` |
+| `sar_adc_model` | real-number SystemVerilog | `model/sar_adc_model.sv` |
 
 The DAC half is drawn as 16 x 16 units at 3.6 um pitch inside a ring of
 dummies tied to VSS, with the switch row and its stdcell drivers below the
@@ -93,19 +96,61 @@ unit.
 ![cdac_side layout](doc/cdac_side.png)
 
 In the DC runs at every corner the logic is the Yosys gate netlist in
-Icarus, co-simulated through ngspice's d_cosim (`spice/sar_logic_cosim.spice`).
-Its outputs leave through sg13g2 x1 buffers, and the DAC requests reach the
-drivers 1.5 ns after the CLK edge, the logic's delay budget at ss_cold. The
-typical-corner conversion and power runs keep the logic as stdcell
-transistors behind the macro's own input buffers.
+Icarus, co-simulated through ngspice's d_cosim (`spice/sar_logic_cosim.spice`),
+behind sg13g2 input buffers on VDD. Its outputs leave through sg13g2 x1
+buffers, and the DAC requests reach the drivers 1.5 ns after the CLK edge,
+the logic's delay budget at ss_cold. The typical-corner conversion and power
+runs take the logic from the stock OpenROAD flow's final netlist, clock tree
+and port buffers included, as stdcell transistors with the wire capacitance
+that the flow extracted.
 
-## Not built yet
+## Model
 
-The real-number SystemVerilog model, the logic's own bench and its flow run
-are not built yet, and their rows stand in `signoff/pending`. The model
-must take the settled steps of the DAC groups that the `dac_weights` bench
-measures on the extracted array as its group weights, and draw the kit's
-random capacitor mismatch around them.
+`model/sar_adc_model.sv` stands in for the samplers, the DAC halves and the
+comparator. The sampler adds kT/C noise and a second and third order term to
+the held difference, which droops while it is held. Each side's groups are
+capacitances in units, scaled from the measured group steps, and the top
+plates move by the charge of the moved groups over the array plus Cp. The
+comparator compares the difference with its offset plus a Gaussian noise
+sample. Mismatch draws perturb each group by the kit's cap_cmim statistic
+(0.5% a unit, summed over the group's units), and every draw and noise
+sample comes from a fixed seed.
+
+The `model` bench (`benches/model.tcl`) measures the parameters at the
+corner on transistors: two code edges for gain and offset, the settled group
+steps of the extracted array at reltol 1e-6 (the `dac_weights` deck), the
+comparator offset (the `comparator_offset` deck) and a .noise estimate of its
+input-referred noise, and the sampler's distortion and droop from a short
+tone run. `tools/model.tcl` then runs the model in Icarus with
+`rtl/sar_logic.sv` around it (`model/model_tb.sv`). It prints the DNL yield
+of 500 draws from transition levels with noise off, the systematic DNL of
+the measured steps, and the SNDR and SFDR of a 4096-point tone near 2.42 MHz
+at 5 MS/s, 0.5 dB below the model's full scale, with the full scale it used.
+The DNL of a draw is taken from its transition levels clamped down the SAR's
+decision tree (`tools/linearity.tcl`), because a level that falls outside
+the range left by the earlier decisions moves no input. The DC benches run
+the same model with noise and mismatch off, fitted to their own two edges,
+on their own inputs, and print `model_error_lsb`.
+
+## Logic bench and flow
+
+The `logic` bench (`tests/logic_tb.sv`, run by `benches/logic.tcl`) runs
+`rtl/sar_logic.sv` and its mapped netlist around the model in Icarus. It
+checks every code against the model's own decisions in both modes, SLOW
+changes at every divider phase and in the middle of conversions, resets in
+the middle of conversions, inputs beyond full scale, the width of VALID and
+the comparator clock while tracking, and counts unknown outputs during and
+after each reset. Its inputs are in `tests/cases/`.
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow as part
+of the build (`make flow`), with CORNERS = slow fast, a 5% derate and
+`flow/sar_logic.sdc`. The SDC lets the comparator output arrive 5 ns after
+the rising CLK edge and requires every DAC request, TRACK and the comparator
+clock to reach its pin within 1.5 ns of the edge that launches it. The
+`flow` bench prints the route violations and the setup and hold slack of
+each corner from that run. `synth/final_spice.tcl` writes the final netlist
+as stdcell transistors with one capacitor for each net's extracted wire
+capacitance, for the power runs.
 
 ## Ports
 
@@ -132,7 +177,9 @@ its row. Only its last line `SIGNOFF PASS` means signed off.
 
 ```
 make              # netlists, layout, logic, and the typical-corner conversion run
+make flow         # the logic through the stock OpenROAD flow, and its netlist as transistors
 make check        # tests, the kit-rule measurement, then signoff run on each configuration
+make plots        # the datasheet plots, outside CI
 make crossings    # block benches at the corner crossings, outside CI
 make corner-sets  # stdcell-logic DC sets at ss_cold and ff_hot, outside CI
 make delay-search # largest DAC-request delay that still converts at ss_cold, outside CI
@@ -161,10 +208,13 @@ have nothing to judge (`make rules`, 2026-12-24).
 | `dac_settling` | both DAC halves, each behind its sampler, C8 step | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 34 s |
 | `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 2 min |
 | `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1 min a sample, 8 samples at ff_hot |
-| `dc_fast_stdcell` | block run for two code edges, then the whole converter with stdcell logic, 8 inputs | `endpoint_error_lsb`, `power_uw` | 50 min |
-| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511 | `power_uw` | 24 min |
-| `dc_fast` | block run, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct` | 25 min |
-| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct` | 27 min |
+| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp` | MODEL_CPU |
+| `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 3 s |
+| `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | under 1 s (the flow run itself about 100 s) |
+| `dc_fast_stdcell` | block run for two code edges, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 50 min |
+| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511 | `power_uw` and its split by supply | 24 min |
+| `dc_fast` | block run, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 25 min |
+| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 27 min |
 
 The CPU column is the user time of one `signoff sim` of the bench at tt,
 summed over the parallel ngspice runs of the DC benches, measured while
