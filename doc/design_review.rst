@@ -253,3 +253,60 @@ listed after them (L1 to L6).
      - low
      - The corner sets co-simulate the logic, and ``patience`` was lowered.
      - CI wall time in the README
+
+Findings while building the model, the logic bench and the flow
+---------------------------------------------------------------
+
+These were found while the model, the logic bench and the flow were built
+and run (``signoff sim`` of the named benches at tt and ss_cold,
+2026-12-24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - A planted fault that cuts the comparator's integration capacitors
+       would not move a model row. The .noise estimate is 0.31 mV at tt,
+       and it grows only as the square root of the shorter integration
+       time, to about 0.55 mV, which leaves the model's SNDR near 58 dB
+       against 55 dB.
+     - medium
+     - The model fault is aimed at the sampler instead: a boot capacitor
+       drawn 10 x 2 um lifts the switch gate too little, and the model's
+       SNDR reads 56.1 dB at tt and 42.0 dB at ss_cold.
+     - planted fault ``sampler_boot_capacitor`` on ``model_sndr``
+   * - M2
+     - The flow's netlist, with its clock tree, port buffers, cloned clock
+       inverters and 0.75 pF of extracted wire, draws far more than the
+       Yosys netlist did. The power runs read 225.4 uW at 5 MS/s and
+       71.9 uW at 1 MS/s, against 115.7 and 38.2 uW.
+     - high
+     - The tree is built of buf_2 and buf_4 on 50% rows, which brings the
+       1 MS/s run to 60.06 uW. The row is still 0.06 uW over and stays
+       open.
+     - ``power_fast`` and ``power_slow`` on the flow's netlist; the
+       attempts are recorded in the design failures
+   * - M3
+     - Without latency balancing, the free-running and gated registers sit
+       about 0.6 ns apart, so a hold miss between the two domains would not
+       be repaired by the tree.
+     - medium
+     - Hold is timed at both corners after routing with the extracted
+       wire capacitance.
+     - ``flow_hold_slow`` and ``flow_hold_fast``
+   * - M4
+     - Two logic faults pass the logic bench: SLOW taken without its
+       synchroniser, which a zero-delay simulation cannot show, and VALID
+       one CLK cycle late in fast mode, which is still one cycle wide and
+       carries the right code.
+     - low
+     - None yet. The synchroniser's input is a false path in the flow's
+       SDC, and no bench holds VALID to its cycle against the tracking
+       phase.
+     - not covered; both are misses of the logic bench

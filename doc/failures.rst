@@ -200,3 +200,27 @@ edges are found in 7 bisection steps over 24 LSB after 12 ns of boot
 capacitor charge, the offset search takes 8 steps, the group steps are
 45 ns apart with a 0.5 ns print step, and the tone run holds 12 samples.
 The edges moved by less than 0.05 mV and the steps by less than 1e-7 V.
+
+Flow netlist over the 1 MS/s power
+----------------------------------
+
+With the flow's final netlist in the power runs, the converter drew
+225.4 uW at 5 MS/s and 71.9 uW at 1 MS/s at tt, against 115.7 and 38.2 uW
+with the Yosys netlist behind the macro's own input buffers. The clock
+tree, the port buffers, the cloned clock inverters and 0.75 pF of
+extracted wire were missing before. At 1 MS/s the free-running CLK still
+runs at 60 MHz through its part of the tree. Three attempts on the flow,
+each measured by ``dc_slow_stdcell`` at tt (``signoff sim``, 2026-12-24):
+
+- clock tree of sg13g2_buf_8 alone, 30% utilisation: 71.86 uW, timing met
+  at both corners;
+- tree of buf_2 and buf_4, 30% utilisation: 61.74 uW (VDD 60.68 uW), but
+  a reset recovery path missed setup by 8 ps at the slow corner;
+- tree of buf_2 and buf_4, 50% utilisation: 60.06 uW (VDD 59.00, VREF
+  1.16, VCM -0.09 uW), timing met at both corners.
+
+The last is kept, and ``power_slow`` stays open in ``signoff/pending``
+0.06 uW over its limit. Most of what is left is the flops' internal clock
+power (about 70 uW in the flow's own report at 5 MS/s activity) and the
+free-running branch of the tree, which a smaller flop or a lower-power
+clock gate would have to cut.

@@ -15,18 +15,19 @@ export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# Half-full rows keep the clock and request wires short, which the 1 MS/s power needs.
+export CORE_UTILIZATION = 50
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # CLOCK TREE
 # The Liberty fanout limit of 8 holds on clock nets too, hence clusters of 8.
 # Latency balancing is off: it delays the gated trees to match the free-running
 # one and adds about 0.3 ns to every DAC request, TRACK and cmp_clk, which must
-# reach their pins 1.5 ns after the CLK edge. For the same reason the tree is
-# built of buf_8 alone, which takes 0.1 ns off the gated clock's latency.
+# reach their pins 1.5 ns after the CLK edge. The tree is built of buf_2 and
+# buf_4, which draw a third less clock power than buf_8 and still meet it.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers 100 -sink_clustering_size 8 -no_insertion_delay \
-  -buf_list sg13g2_buf_8
+  -buf_list "sg13g2_buf_2 sg13g2_buf_4"
 
 # TIMING REPAIR
 # The setup margin covers the step from estimated to extracted parasitics on

@@ -208,7 +208,7 @@ have nothing to judge (`make rules`, 2026-12-24).
 | `dac_settling` | both DAC halves, each behind its sampler, C8 step | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 34 s |
 | `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 2 min |
 | `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1 min a sample, 8 samples at ff_hot |
-| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp` | MODEL_CPU |
+| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp` | about 4.5 min: 265 s of block runs and model runs, each timed alone |
 | `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 3 s |
 | `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | under 1 s (the flow run itself about 100 s) |
 | `dc_fast_stdcell` | block run for two code edges, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 50 min |
