@@ -229,10 +229,13 @@ time in a loaded run, and `patience = 2` doubles it, so a time-out means a
 run that hangs.
 
 `.ci/run` on a clean clone took 42.4 min of wall time on 8 cores
-(2,543 s, 2026-12-24), above the 30 minute aim. The `signoff/adc.toml` run
-takes 41 of them. What holds it up is the whole converter: the co-simulated
-fast and slow sets at three corners with the three mismatch samples of the
-fast set, about 25 CPU minutes each, and the slow stdcell power run, one
-ngspice process of about 24 CPU minutes that cannot be split. The
-`signoff/cdac.toml` run (DRC, LVS, extraction, the settling row and the
-layout fault) takes about one minute.
+(2,543 s, 2026-12-24) before the model, the logic bench and the flow
+landed, above the 30 minute aim. What held it up is the whole converter:
+the co-simulated fast and slow sets at three corners with the three
+mismatch samples of the fast set, about 25 CPU minutes each, and the slow
+stdcell power run, one ngspice process of about 24 CPU minutes that cannot
+be split. The `signoff/cdac.toml` run takes about one minute. This landing
+adds the `model` bench at five points (about 4.5 CPU minutes each), the
+flow run (about 100 s on 2 cores), the `logic` and `flow` benches (seconds)
+and the reruns of two planted faults. Its clean-clone run has not been
+recorded yet, so the results table above still holds the earlier run.
