@@ -182,7 +182,8 @@ sample's set inside the code range. The offset is reported untrimmed
 Clock tree balancing missed the DAC-request budget
 --------------------------------------------------
 
-The first flow runs missed setup by 0.67 ns at the slow corner on the DAC
+The first flow runs (``flow/run.sh`` with the stock clock tree settings,
+2026-12-24) missed setup by 0.67 ns at the slow corner on the DAC
 requests, which must reach their pins within 1.5 ns of their CLK edge. The
 stock clock tree balanced latency, so it delayed the gated trees to match
 the free-running one, and repair treated the gated clock as data for
@@ -195,7 +196,8 @@ Model bench over its CPU budget
 -------------------------------
 
 The first ``model`` bench took about 7 CPU minutes a run at tt, against
-5, because its block runs were taken at the DC benches' settings. Now the
+5 (its decks rerun one by one with ngspice from the ``signoff sim`` run
+folder, 2026-12-24), because its block runs were taken at the DC benches' settings. Now the
 edges are found in 7 bisection steps over 24 LSB after 12 ns of boot
 capacitor charge, the offset search takes 8 steps, the group steps are
 45 ns apart with a 0.5 ns print step, and the tone run holds 12 samples.
@@ -224,3 +226,14 @@ The last is kept, and ``power_slow`` stays open in ``signoff/pending``
 power (about 70 uW in the flow's own report at 5 MS/s activity) and the
 free-running branch of the tree, which a smaller flop or a lower-power
 clock gate would have to cut.
+
+Block-run decks moved out of the project root
+---------------------------------------------
+
+When the block-run decks were shared between the DC and model benches,
+every deck was started in the run folder, so that decks writing their own
+files would leave them there. The co-simulated decks find the logic's
+Icarus image from the project root, so in ``signoff sim`` of ``dc_fast`` at
+tt (2026-12-24) one run hung on "Unable to open input file" and the bench
+failed. Decks now start in the project root unless the caller names a
+folder, which only the model bench does.
