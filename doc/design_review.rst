@@ -287,9 +287,9 @@ and run (``signoff sim`` of the named benches at tt and ss_cold,
        Yosys netlist did. The power runs read 225.4 uW at 5 MS/s and
        71.9 uW at 1 MS/s, against 115.7 and 38.2 uW.
      - high
-     - The tree is built of buf_2 and buf_4 on 50% rows, which brings the
-       1 MS/s run to 60.06 uW. The row is still 0.06 uW over and stays
-       open.
+     - The tree is built of buf_2 and buf_4 on 50% rows without the dummy
+       load cells that CTS adds, which brings the 1 MS/s run to 58.09 uW
+       at tt (``signoff sim`` of ``dc_slow_stdcell``, 2026-12-24).
      - ``power_fast`` and ``power_slow`` on the flow's netlist; the
        attempts are recorded in the design failures
    * - M3

@@ -221,11 +221,21 @@ each measured by ``dc_slow_stdcell`` at tt (``signoff sim``, 2026-12-24):
 - tree of buf_2 and buf_4, 50% utilisation: 60.06 uW (VDD 59.00, VREF
   1.16, VCM -0.09 uW), timing met at both corners.
 
-The last is kept, and ``power_slow`` stays open in ``signoff/pending``
-0.06 uW over its limit. Most of what is left is the flops' internal clock
-power (about 70 uW in the flow's own report at 5 MS/s activity) and the
-free-running branch of the tree, which a smaller flop or a lower-power
-clock gate would have to cut.
+The third stayed 0.06 uW over its limit. Most of what is left is the
+flops' internal clock power (about 70 uW in the flow's own report at 5 MS/s
+activity) and the clock tree. The tree also held seven dummy load cells
+(four inv_2, two inv_4, one buf_2) that CTS hangs on light leaves to even
+out their loads; with latency balancing off they only draw clock power, one
+of them on the free-running branch. A fourth attempt left them out
+(``-dont_use_dummy_load``) and raised the sink cluster diameter from 50 to
+100 um, which left the tree's 15 buffers as they were:
+
+- tree of buf_2 and buf_4, 50% utilisation, no dummy loads: 58.09 uW (VDD
+  57.03, VREF 1.16, VCM -0.09 uW), setup and hold slack 0.033 and 0.294 ns
+  at the slow corner, 0.893 and 0.124 ns at the fast one, no route
+  violations.
+
+This one is kept, and ``power_slow`` is met with 1.9 uW to spare.
 
 Block-run decks moved out of the project root
 ---------------------------------------------
@@ -237,3 +247,18 @@ Icarus image from the project root, so in ``signoff sim`` of ``dc_fast`` at
 tt (2026-12-24) one run hung on "Unable to open input file" and the bench
 failed. Decks now start in the project root unless the caller names a
 folder, which only the model bench does.
+
+Sampler tone run timed out in a whole run
+-----------------------------------------
+
+In the clean-clone CI run of 2026-12-24 that added the model bench, the
+sampler's tone run at ss_cold had not finished when its 16 minute time-out
+(8 minutes, doubled by ``patience = 2``) ran out, and ``sampler_sfdr`` and
+``sampler_device_voltage`` gave no value there; every other row printed.
+Alone, the run takes 275 s of CPU at ss_cold and 205 s at tt (``signoff
+sim ... sampler``, 2026-12-24). In whole runs it had taken 11.7 and
+15.4 minutes of wall time before, because the model bench's five points
+each start their seven decks at once and share the 8 cores with the
+converter runs. The bench's ``minutes`` went from 8 to 16, those of the
+model bench from 8 to 10 (9.2 minutes measured in that run) and those of
+``dac_weights`` from 6 to 8 (7.8 minutes measured).

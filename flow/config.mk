@@ -25,9 +25,14 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 # one and adds about 0.3 ns to every DAC request, TRACK and cmp_clk, which must
 # reach their pins 1.5 ns after the CLK edge. The tree is built of buf_2 and
 # buf_4, which draw a third less clock power than buf_8 and still meet it.
+# With balancing off, the dummy load cells that CTS hangs on light leaves only
+# draw clock power, so they are not used: leaving out its seven dummy loads
+# took 2 uW off the 1 MS/s power. The cluster diameter is raised from 50 to
+# 100 um; with it the tree keeps the same 15 buffers.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers 100 -sink_clustering_size 8 -no_insertion_delay \
-  -buf_list "sg13g2_buf_2 sg13g2_buf_4"
+  -buf_list "sg13g2_buf_2 sg13g2_buf_4" -dont_use_dummy_load \
+  -sink_clustering_max_diameter 100
 
 # TIMING REPAIR
 # The setup margin covers the step from estimated to extracted parasitics on
