@@ -257,8 +257,10 @@ sampler's tone run at ss_cold had not finished when its 16 minute time-out
 ``sampler_device_voltage`` gave no value there; every other row printed.
 Alone, the run takes 275 s of CPU at ss_cold and 205 s at tt (``signoff
 sim ... sampler``, 2026-12-24). In whole runs it had taken 11.7 and
-15.4 minutes of wall time before, because the model bench's five points
-each start their seven decks at once and share the 8 cores with the
-converter runs. The bench's ``minutes`` went from 8 to 16, those of the
+15.4 minutes of wall time before, because the model bench's six corner
+and supply points each start their seven decks at once and share the
+8 cores with the converter runs. The bench's ``minutes`` went from 8 to 16, those of the
 model bench from 8 to 10 (9.2 minutes measured in that run) and those of
-``dac_weights`` from 6 to 8 (7.8 minutes measured).
+``dac_weights`` from 6 to 8 (7.8 minutes measured). In the clean-clone CI
+run that followed (2026-12-24), the sampler at ss_cold took 18.6 minutes
+and the model bench at tt 5.7 minutes, and every row printed.

@@ -85,7 +85,8 @@ foreach fields $rows {
         set cells {}
         foreach entry [dict get $figures $key] {
             lassign $entry where value netlist
-            lappend cells "$value $unit at $where"
+            # Six significant digits, as the benches print most figures.
+            lappend cells "[format %.6g $value] $unit at $where"
         }
         set found [join $cells {, }]
         set from [source_of [dict get $fields figure]]

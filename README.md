@@ -33,42 +33,44 @@ The datasheet for users of the macro, with its plots, is `doc/datasheet.rst`.
 <!-- results begin -->
 | row | limit | figures by corner | from |
 |---|---|---|---|
-| conversion_typical | <= 1.0 LSB | 0.5 LSB at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
+| conversion_typical | <= 1.0 LSB | 0.5 LSB at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
 | dc_linearity_fast | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | dc_linearity_slow | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | comparator_decision | <= 5.0 ns | 0.61772 ns at tt vdd=1.08, 0.7855 ns at ss_cold vdd=1.08, 0.45918 ns at ff_hot vdd=1.08 | schematic |
 | sampler_sfdr | >= 66.0 dB | 81.45 dB at tt, 75.75 dB at ss_cold, 82.66 dB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| power_fast | <= 250.0 uW | 115.68 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
-| power_slow | <= 60.0 uW | 38.15 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic as stdcell transistors |
-| model_dnl_yield | >= 99.0 % | no figure in this run | |
-| model_sndr | >= 55.0 dB | no figure in this run | |
-| model_sfdr | >= 70.0 (stretch) dB | no figure in this run | |
-| model_agreement_fast | <= 1.0 LSB | no figure in this run | |
-| model_agreement_slow | <= 1.0 LSB | no figure in this run | |
-| logic_bench | <= 0  | no figure in this run | |
-| logic_reset | <= 0  | no figure in this run | |
-| flow_routing | <= 0  | no figure in this run | |
-| flow_setup_slow | >= 0.0 ns | no figure in this run | |
-| flow_hold_slow | >= 0.0 ns | no figure in this run | |
-| flow_setup_fast | >= 0.0 ns | no figure in this run | |
-| flow_hold_fast | >= 0.0 ns | no figure in this run | |
+| power_fast | <= 250.0 uW | 187.36 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
+| power_slow | <= 60.0 uW | 58.09 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
+| model_dnl_yield | >= 99.0 % | 100 % at tt vdd=1.08, 100 % at ss_cold vdd=1.08, 100 % at ff_hot vdd=1.08 | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| model_sndr | >= 55.0 dB | 59.9978 dB at tt, 60.2294 dB at ss_cold, 59.5305 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| model_sfdr | >= 70.0 (stretch) dB | 79.7194 dB at tt, 70.0007 dB at ss_cold, 83.5076 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| model_agreement_fast | <= 1.0 LSB | 0 LSB at tt, 0 LSB at ss_cold, 0 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| model_agreement_slow | <= 1.0 LSB | 0 LSB at tt, 0 LSB at ss_cold, 0 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| logic_bench | <= 0  | 0  at tt | RTL and gate netlist |
+| logic_reset | <= 0  | 0  at tt | RTL and gate netlist |
+| flow_routing | <= 0  | 0  at tt | routed layout of the logic |
+| flow_setup_slow | >= 0.0 ns | 0.0326 ns at tt | routed layout of the logic |
+| flow_hold_slow | >= 0.0 ns | 0.2944 ns at tt | routed layout of the logic |
+| flow_setup_fast | >= 0.0 ns | 0.8931 ns at tt | routed layout of the logic |
+| flow_hold_fast | >= 0.0 ns | 0.124 ns at tt | routed layout of the logic |
 | comparator_decision_supply | <= 5.0 ns | 0.48418 ns at tt, 0.7855 ns at ss_cold, 0.33245 ns at ff_hot | schematic |
-| comparator_offset_spread |  (stretch) mV | 8.350681144308098 mV at tt, sigma of 30 samples, 7.450896563458529 mV at ss_cold, sigma of 30 samples | schematic |
+| comparator_offset_spread |  (stretch) mV | 8.35068 mV at tt, sigma of 30 samples, 7.4509 mV at ss_cold, sigma of 30 samples | schematic |
 | sampler_device_voltage | <= 1.65 V | 1.4829 V at tt, 1.5375 V at ss_cold, 1.4458 V at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 | sampler_sfdr_mismatch | >= 66.0 dB | 81.21 dB at tt sample 1, 81.38 dB at tt sample 2, 81.24 dB at tt sample 3, 81.34 dB at tt sample 4, 81.58 dB at tt sample 5 | transistors: cdac_side extracted, sampler and decoupling schematic |
 | dc_linearity_fast_mismatch | <= 1.0 LSB | 0.5 LSB at tt sample 1, 0.5 LSB at tt sample 2, 0.5 LSB at tt sample 3 | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | top_plate_parasitic | <= 3.0 % | 2.597 % at tt, 2.403 % at ss_cold, 2.679 % at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | dac_c8_settling | <= 6.8 ns | 4.0295 ns at tt, 4.6854 ns at ss_cold, 3.5751 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| dac_systematic_dnl | <= 0.2 LSB | 0.0293 LSB at tt, 0.0267 LSB at ss_cold, 0.0292 LSB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dac_systematic_dnl | <= 0.2 LSB | 0.0294 LSB at tt, 0.0266 LSB at ss_cold, 0.031 LSB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 | dac_reset_settling | <= 25.0 ns | 4.9435 ns at tt, 7.9051 ns at ss_cold, 4.5268 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 | held_leakage | <= 1.0 mV | 0.187816 mV at ff_hot sample 1, 0.231828 mV at ff_hot sample 2, 0.0707985 mV at ff_hot sample 3, 0.362396 mV at ff_hot sample 4, 0.339391 mV at ff_hot sample 5, 0.307459 mV at ff_hot sample 6, 0.618699 mV at ff_hot sample 7, 0.00693279 mV at ff_hot sample 8 | transistors: cdac_side extracted, sampler and decoupling schematic |
 | c8_settling | <= 6.8 ns | 4.0283 ns at tt, 4.6858 ns at ss_cold, 3.5748 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 
-Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml and signoff/cdac.toml in CI on a clean clone, 2026-12-24 (adc: SIGNOFF OPEN, cdac: SIGNOFF PASS).
+Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml and signoff/cdac.toml in CI on a clean clone, 2026-12-24 (adc: SIGNOFF PASS, cdac: SIGNOFF PASS).
 <!-- results end -->
 
-Only `SIGNOFF PASS` from `signoff run` is signed off. The rows still open are
-listed in `signoff/pending`, each with its reason, and CI prints them. Every
+Only `SIGNOFF PASS` from `signoff run` is signed off. A row still open
+would be listed in `signoff/pending` with its reason, and CI prints that
+list; at this version it is empty and both configurations read
+`SIGNOFF PASS`. Every
 converter run simulates the extracted layout of `cdac_side`, and the other
 analog blocks as schematics. The corner crossings, the whole-converter sets
 with stdcell logic at the extreme corners and the DAC-request delay search
@@ -228,14 +230,15 @@ Each bench's `minutes` in `signoff/adc.toml` is about its measured wall
 time in a loaded run, and `patience = 2` doubles it, so a time-out means a
 run that hangs.
 
-`.ci/run` on a clean clone took 42.4 min of wall time on 8 cores
-(2,543 s, 2026-12-24) before the model, the logic bench and the flow
-landed, above the 30 minute aim. What held it up is the whole converter:
-the co-simulated fast and slow sets at three corners with the three
-mismatch samples of the fast set, about 25 CPU minutes each, and the slow
-stdcell power run, one ngspice process of about 24 CPU minutes that cannot
-be split. The `signoff/cdac.toml` run takes about one minute. This landing
-adds the `model` bench at five points (about 4.5 CPU minutes each), the
-flow run (about 100 s on 2 cores), the `logic` and `flow` benches (seconds)
-and the reruns of two planted faults. Its clean-clone run has not been
-recorded yet, so the results table above still holds the earlier run.
+`.ci/run` on a clean clone took 81.1 min of wall time on 8 cores
+(4,868 s, 2026-12-24, the run behind the results table), far above the
+30 minute aim; its `signoff/adc.toml` spec check alone took 4,347 s. What
+holds it up is the whole converter: the two stdcell runs at tt, one
+ngspice process each of about 24 CPU minutes that cannot be split and that
+took 45 and 54 minutes of wall time in that run, behind the
+co-simulated fast and slow sets at three corners with the three mismatch
+samples of the fast set, about 25 CPU minutes each. Around them run the
+`model` bench at six corner and supply points (about 4.5 CPU minutes
+each), the flow (about 100 s of CPU), the `logic` and `flow` benches
+(seconds) and the reruns of the planted faults (312 s). The
+`signoff/cdac.toml` run takes about one minute.
