@@ -29,9 +29,11 @@ CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 logic: build/logic/sar_logic.spice build/logic/sar_logic_cosim.vvp
 
-build/logic/sar_logic.spice build/logic/sar_logic_netlist.v &: rtl/sar_logic.sv synth/synth.tcl synth/spice_netlist.tcl
+build/logic/sar_logic_netlist.v build/logic/sar_logic_yosys.spice build/logic/sar_logic_cells.v &: rtl/sar_logic.sv synth/synth.tcl
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
-	tclsh synth/spice_netlist.tcl
+
+build/logic/sar_logic.spice: build/logic/sar_logic_yosys.spice build/logic/sar_logic_cells.v synth/stdcell_spice.tcl
+	tclsh synth/stdcell_spice.tcl
 
 # Icarus prints a "sorry" for every ifnone path in the kit models and goes on,
 # so its messages are kept in a log that is shown only when it fails.
@@ -51,8 +53,8 @@ flow: build/flow/sar_logic_final.spice
 $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.spef &: rtl/sar_logic.sv $(wildcard flow/*)
 	flow/run.sh
 
-build/flow/sar_logic_final.spice: $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.spef synth/final_spice.tcl
-	openroad -exit -no_init -no_splash synth/final_spice.tcl
+build/flow/sar_logic_final.spice: $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.spef synth/stdcell_spice.tcl
+	openroad -exit -no_init -no_splash synth/stdcell_spice.tcl
 
 # TYPICAL CONVERSION
 typical: netlists logic flow
@@ -68,6 +70,7 @@ test: logic
 	tclsh tests/test_linearity.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_block_fits.tcl
+	tclsh tests/test_agreement.tcl
 
 rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py build/gds/cdac_side.gds cdac_side > build/gds/kit_rules.txt; \

@@ -1,19 +1,26 @@
 # Decks of the converter's blocks alone, shared by the DC and model benches. The caller
-# sets directory, vdd, vcm, lsb_ideal and stdcells.
+# sets directory and stdcells, and vdd, vcm and lsb_ideal for the edge decks.
 
 # Decks run in the project root, where the co-simulated logic finds its image,
-# unless a folder is given for decks that write files of their own.
-proc run_decks {decks {folder ""}} {
-    global directory
+# unless a folder is given for decks that write files of their own. A caller can
+# lower their priority (nice) so that a single long run elsewhere keeps its core.
+set priority 0
+
+proc start_decks {decks {folder ""}} {
+    global directory priority
     set here [pwd]
     if {$folder ne ""} { cd $folder }
     set channels {}
     foreach deck $decks {
         set log [file rootname $deck].log
-        set channel [open [list |ngspice -b [file join $directory $deck] -o [file join $directory $log] 2>@1] r]
-        lappend channels $channel $deck
+        set command [list |nice -n $priority ngspice -b [file join $directory $deck] -o [file join $directory $log] 2>@1]
+        lappend channels [open $command r] $deck
     }
     cd $here
+    return $channels
+}
+
+proc finish_decks {channels} {
     set failed {}
     foreach {channel deck} $channels {
         read $channel
@@ -24,12 +31,16 @@ proc run_decks {decks {folder ""}} {
     return $failed
 }
 
+proc run_decks {decks {folder ""}} {
+    return [finish_decks [start_decks $decks $folder]]
+}
+
 proc read_log {deck} {
     global directory
     set handle [open [file join $directory [file rootname $deck].log] r]
     set text [read $handle]
     close $handle
-    foreach pattern {{Timestep too small} {[Ee]rror}} {
+    foreach pattern {{Timestep too small} {\m(?:[Ee]rror|ERROR)\M}} {
         if {[regexp -line "^.*$pattern.*$" $text line]} {
             error "$deck: $line"
         }
@@ -53,10 +64,70 @@ proc header {} {
 "
 }
 
+# A deck bench of the project, run with the corner's header and netlist in place of
+# its own includes
+proc reused_deck {source} {
+    if {[catch {open $source r} handle]} {
+        error "cannot read $source"
+    }
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\s*\.(?:include|INCLUDE)\s}]
+    return "[lindex $lines 0]\n[string range [header] [string first "\n" [header]] end][join $body "\n"]"
+}
+
 proc write_file {name text} {
     global directory
     set handle [open [file join $directory $name] w]
     puts -nonewline $handle $text
+    close $handle
+}
+
+# PARAMETER DECKS
+# The settled group steps in volts of top-plate difference, group 8 first, as the
+# dac_weights deck writes them (index and value on each line)
+proc dac_steps {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path"
+    }
+    set text [read $handle]
+    close $handle
+    set steps {}
+    foreach line [split [string trim $text] "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unreadable line '$line'"
+        }
+        lappend steps [lindex $fields 1]
+    }
+    if {[llength $steps] != 9} {
+        error "$path holds [llength $steps] steps, not 9"
+    }
+    return $steps
+}
+
+# The leakage deck holds -0.95 V (VINP at 0.025 V, VINN at 0.975 V) through a slow
+# conversion and through the same switching compressed into 40 ns. A loss of held
+# charge towards zero leaves the slow reading above the compressed one. Returns
+# the loss in volts over the loss_hold_ns that the two holds differ by.
+set loss_hold_ns 793.3
+
+proc held_loss {slow_mv fast_mv} {
+    foreach value [list $slow_mv $fast_mv] {
+        if {![string is double -strict $value]} {
+            error "held reading '$value' is not a number"
+        }
+    }
+    return [expr {1e-3 * ($slow_mv - $fast_mv)}]
+}
+
+# Parameter file of the model, a "name value ..." line each
+proc write_parameters {path entries} {
+    set handle [open $path w]
+    puts $handle "units 128 64 32 16 8 4 2 1 1"
+    foreach {name value} $entries {
+        puts $handle "$name [join $value]"
+    }
     close $handle
 }
 

@@ -8,16 +8,23 @@ source [file join $root tools model.tcl]
 
 lassign $argv mode logic inputs_wanted
 if {$inputs_wanted eq ""} { set inputs_wanted set }
+# The inner inputs sit at the centres of codes on both sides of the major carries,
+# where an unsettled C8 or C7 step or a wrong group weight moves a code.
 switch -- $mode {
-    fast { set count 8; set slow 0; set period_ns 200.0; set per_run 2 }
-    slow { set count 4; set slow 1; set period_ns 1000.0; set per_run 1 }
+    fast { set inner {128 255 256 767 768 896}; set slow 0; set period_ns 200.0; set per_run 2 }
+    slow { set inner {256 767}; set slow 1; set period_ns 1000.0; set per_run 1 }
     default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim"; exit 2 }
 }
-# KLU stopped a stdcell run at tt with "timestep too small" on the clock input, so
-# those runs keep ngspice's default solver.
+# The co-simulated conversions run at reltol 5e-4 (the header sets 1e-4), which
+# left every code and the top-plate difference at each decision within 15 uV of a
+# run at 1e-4 on a third fewer Newton iterations. A deck that stops with "timestep
+# too small" at the looser tolerance is run again at 1e-4. The stdcell runs stay at
+# 1e-4, where KLU gave the same codes, edges and power as ngspice's default solver
+# in 30% less time.
+set tight_solver ".option klu"
 switch -- $logic {
-    stdcell { set logic_netlist [file join $root build flow sar_logic_final.spice]; set solver "" }
-    cosim { set logic_netlist [file join $root spice sar_logic_cosim.spice]; set solver ".option klu" }
+    stdcell { set logic_netlist [file join $root build flow sar_logic_final.spice]; set solver $tight_solver }
+    cosim { set logic_netlist [file join $root spice sar_logic_cosim.spice]; set solver ".option klu reltol=5e-4" }
     default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
 }
 
@@ -41,7 +48,7 @@ switch -- $inputs_wanted {
 # The set spans 95% of the 2.0 Vpp full scale at the input pins.
 set span_volts 1.90
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_VCM} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_VCM SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "dc: $name is not set"
         exit 2
@@ -68,22 +75,50 @@ set first_track_ns [expr {($release_cycle + $first_track_cycle) * $clock_ns}]
 
 source [file join $root benches block_run.tcl]
 
-if {[catch {code_edges} edges]} {
-    puts stderr "dc: $edges"
+# The stdcell runs hold the longest single simulations of the sign-off, so the
+# co-simulated decks, which are many and short, yield to them.
+if {$logic eq "cosim"} { set priority 19 }
+
+proc stop {message} {
+    puts stderr "dc: $message"
     exit 1
+}
+
+# MODEL PARAMETERS
+# The group steps, the comparator offset and the held-charge loss are measured at
+# this corner by the project's own block decks, beside the edges and conversions.
+# A power run converts one input and has no model to check. In a mismatch sample
+# the block decks would draw other devices than the conversions, because ngspice
+# draws mismatch in instance order, so the model is checked at the corners only.
+set handle [open $env(SIGNOFF_HEADER) r]
+set mismatch [regexp -line {^\.lib\s.*_mismatch\s*$} [read $handle]]
+close $handle
+set check_model [expr {$single_code eq "" && !$mismatch}]
+set parameter_decks {}
+if {$check_model} {
+    write_file steps.sp [reused_deck [file join $root benches dac_weights.sp]]
+    write_file offset.sp [reused_deck [file join $root benches comparator_offset.sp]]
+    write_file loss.sp [reused_deck [file join $root benches leakage.sp]]
+    set parameter_decks {steps.sp offset.sp loss.sp}
+}
+set parameter_runs [start_decks $parameter_decks $directory]
+
+if {[catch {code_edges} edges]} {
+    finish_decks $parameter_runs
+    stop $edges
 }
 lassign $edges edge(low) edge(high)
 if {$single_code ne ""} {
     set codes [list $single_code]
-} elseif {[catch {endpoint::codes $edge(low) $code_low $edge(high) $code_high $count $span_volts} codes]} {
-    puts stderr "dc: $codes"
-    exit 1
+} elseif {[catch {endpoint::codes $edge(low) $code_low $edge(high) $code_high $inner $span_volts} codes]} {
+    finish_decks $parameter_runs
+    stop $codes
 }
 set inputs [endpoint::centres $edge(low) $code_low $edge(high) $code_high $codes]
 if {$single_code eq "" && [lindex $inputs end] - [lindex $inputs 0] < $span_volts} {
-    puts stderr [format "dc: the end inputs are %.4f V apart, less than %.2f V" \
+    finish_decks $parameter_runs
+    stop [format "the end inputs are %.4f V apart, less than %.2f V" \
         [expr {[lindex $inputs end] - [lindex $inputs 0]}] $span_volts]
-    exit 1
 }
 set gain [expr {($code_high - $code_low) * $lsb_ideal / ($edge(high) - $edge(low))}]
 set offset_lsb [expr {$code_low - 512 - $edge(low) / $lsb_ideal * $gain}]
@@ -94,8 +129,8 @@ puts [format "offset_lsb = %.3f" $offset_lsb]
 puts [format "cp_ratio_pct = %.3f" [expr {100.0 * ($gain - 1.0)}]]
 
 # CONVERSIONS
-proc conversion_deck {inputs power_file} {
-    global vdd vcm slow release_ns first_track_ns period_ns per_run logic_netlist solver delay_setting
+proc conversion_deck {inputs power_file solver} {
+    global vdd vcm slow release_ns first_track_ns period_ns per_run logic_netlist delay_setting
     set text [header]
     append text ".include $logic_netlist
 .include [file join [pwd] spice sar_adc.spice]
@@ -161,19 +196,42 @@ wrdata $power_file v(vdd) vdd_current v(vref) vref_current v(vcm) vcm_current
     return $text
 }
 
-set decks {}
-set run 0
-for {set k 0} {$k < [llength $inputs]} {incr k $per_run} {
-    set deck run$run.sp
-    set power_file [file join $directory run$run.power.txt]
-    write_file $deck [conversion_deck [lrange $inputs $k [expr {$k + $per_run - 1}]] $power_file]
-    lappend decks $deck
-    incr run
+proc write_conversions {decks solver} {
+    global inputs per_run directory
+    foreach deck $decks {
+        set k [expr {$per_run * [string range [file rootname $deck] 3 end]}]
+        set power_file [file join $directory [file rootname $deck].power.txt]
+        write_file $deck [conversion_deck [lrange $inputs $k [expr {$k + $per_run - 1}]] $power_file $solver]
+    }
 }
-set failed [run_decks $decks]
+
+set decks {}
+for {set run 0} {$run * $per_run < [llength $inputs]} {incr run} {
+    lappend decks run$run.sp
+}
+write_conversions $decks $solver
+set failed [finish_decks [start_decks $decks]]
+
+set stopped {}
+if {$solver ne $tight_solver} {
+    foreach deck $decks {
+        if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
+            lappend stopped $deck
+        }
+    }
+}
+if {[llength $stopped]} {
+    puts "runs again at reltol 1e-4 after \"timestep too small\": $stopped"
+    write_conversions $stopped $tight_solver
+    set kept {}
+    foreach deck $failed {
+        if {$deck ni $stopped} { lappend kept $deck }
+    }
+    set failed [concat $kept [finish_decks [start_decks $stopped]]]
+}
+lappend failed {*}[finish_decks $parameter_runs]
 if {[llength $failed]} {
-    puts stderr "dc: conversion runs failed: $failed"
-    exit 1
+    stop "runs failed: $failed"
 }
 
 # CODES, LINEARITY AND POWER
@@ -233,20 +291,36 @@ if {[llength $inputs] >= 3} {
 }
 
 # MODEL AGREEMENT
-# The model, with noise and mismatch off and fitted to this run's two edges, converts
-# the same inputs in the same mode.
-if {[catch {
-    set image [model::build [file join $directory model]]
-    set parameters [dict create vref $env(SIGNOFF_VREF) vcm $vcm noise 0]
-    set parameters [model::fit $image $parameters $edge(low) $code_low $edge(high) $code_high]
-    set model_codes [model::convert $image $parameters $inputs $slow]
-    lassign [linearity::code_error $model_codes $measured] model_error index
-} message]} {
-    puts stderr "dc: model run failed: $message"
-    exit 1
+# The model converts the same inputs in the same mode with this corner's measured
+# parameters alone, noise and mismatch off. The two edges only placed the inputs.
+if {$mismatch} {
+    puts "model agreement: not checked in a mismatch sample"
 }
-puts "model codes: $model_codes"
-puts [format "model_error_lsb = %g" $model_error]
+if {$check_model} {
+    if {[catch {
+        set steps [dac_steps [file join $directory dac_steps.txt]]
+        set text [read_log offset.sp]
+        set comparator_offset [expr {1e-3 * [value $text offset_mv offset.sp]}]
+        set text [read_log loss.sp]
+        set held_loss [held_loss [value $text held_slow_mv loss.sp] [value $text held_fast_mv loss.sp]]
+
+        set parameter_file [file join $directory model_params.txt]
+        write_parameters $parameter_file [list temperature_c $env(SIGNOFF_TEMP) vref_v $env(SIGNOFF_VREF) \
+            steps_v $steps cmp_offset_v $comparator_offset droop_v [expr {$held_loss * 160.0 / $loss_hold_ns}]]
+
+        set image [model::build [file join $directory model]]
+        set parameters [dict merge [model::read_parameters $parameter_file] {noise 0}]
+        set model_codes [model::convert $image $parameters $inputs $slow]
+        lassign [linearity::code_error $model_codes $measured] model_error index
+    } message]} {
+        stop "model run failed: $message"
+    }
+    puts [format "model_cp_ratio_pct = %.3f" [expr {100.0 * [dict get $parameters cp_ratio]}]]
+    puts [format "comparator_offset_mv = %.4f" [expr {1e3 * $comparator_offset}]]
+    puts [format "held_loss_mv = %.4f" [expr {1e3 * $held_loss}]]
+    puts "model codes: $model_codes"
+    puts [format "model_error_lsb = %g" $model_error]
+}
 
 # Power counts only where the logic is transistors too.
 if {$logic eq "stdcell"} {

@@ -2,9 +2,9 @@
 # usage: tclsh benches/model.tcl
 
 set root [pwd]
-source [file join $root tools weights.tcl]
 source [file join $root tools sampler_fit.tcl]
 source [file join $root tools noise.tcl]
+source [file join $root tools model.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF SIGNOFF_VCM SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -13,11 +13,9 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VRE
     }
 }
 set vdd $env(SIGNOFF_VDD)
-set vcm $env(SIGNOFF_VCM)
 set vref $env(SIGNOFF_VREF)
 set directory $env(SIGNOFF_DIR)
 set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-set lsb_ideal [expr {2.0 * $vref / 1024}]
 
 source [file join $root benches block_run.tcl]
 
@@ -33,12 +31,9 @@ proc read_text {path} {
     return $text
 }
 
-# A deck bench of the project, run here with the corner's header and netlist in
-# place of its own includes.
-proc reused_deck {source} {
-    set lines [split [read_text $source] "\n"]
-    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\s*\.(?:include|INCLUDE)\s}]
-    return "[lindex $lines 0]\n[string range [header] [string first "\n" [header]] end][join $body "\n"]"
+proc deck_of {source} {
+    if {[catch {reused_deck $source} deck]} { fail $deck }
+    return $deck
 }
 
 # wrdata columns, one list each
@@ -134,31 +129,39 @@ xload_n outn_load outn vdd 0 sg13g2_inv_1
 save v(clk) v(xcompare.dip) v(xcompare.din)
 tran 5p 9n
 let common = (v(xcompare.dip) + v(xcompare.din)) / 2
-meas tran start when v(clk)=[expr {0.5 * $env(SIGNOFF_VDD)}] rise=1
-meas tran finish when common=[expr {0.5 * $env(SIGNOFF_VDD)}] fall=1 td=2.2n
+meas tran start when v(clk)=[expr {0.5 * $vdd}] rise=1
+meas tran finish when common=[expr {0.5 * $vdd}] fall=1 td=2.2n
 let integration = finish - start
 echo integration_s = \$&integration
 .endc
 .end
 "
 
-# Sampler distortion and droop: a short 12-sample stretch of the sampler's 2.42 MHz
-# tone. Each sample is read 9.7 ns after the switch opens and again 160 ns later,
-# near the last decision of a fast conversion.
+# Sampler distortion and droop: the first 25 samples of the sampler bench's tone,
+# 174.4 degrees apart. Samples 0 to 24 take the fundamental from 40 degrees through
+# zero to the peaks on both sides. Each sample is read 9.7 ns after the switch opens
+# and again 160 ns later, near the last decision of a fast conversion.
 set tone_hz 2.421875e6
-set deck [reused_deck [file join $root benches sampler.sp]]
+set tone_amplitude 1.0
+set tone_period 200e-9
+set tone_samples 25
+set deck [deck_of [file join $root benches sampler.sp]]
+foreach text {".param tone=1 offset=0 period=200n" "sin({vcm + offset} {0.5 * tone} 2.421875e6)"
+        "sin({vcm - offset} {-0.5 * tone} 2.421875e6)"} {
+    if {[string first $text $deck] < 0} { fail "benches/sampler.sp no longer holds '$text'" }
+}
 set cut [string first "* TONE, 64 COHERENT SAMPLES" $deck]
 if {$cut < 0} { fail "benches/sampler.sp has no tone section" }
 write_file tone.sp "[string range $deck 0 [expr {$cut - 1}]]
-tran 5n 2.5u
+tran 5n [expr {5 * (43 + 40 * ($tone_samples - 1)) + 5}]n
 linearize v(top_p) v(top_n)
 let held = v(top_p) - v(top_n)
 set toneplot = \$curplot
 setplot new
-let early = vector(12)
-let late = vector(12)
+let early = vector($tone_samples)
+let late = vector($tone_samples)
 let k = 0
-while k < 12
+while k < $tone_samples
   let early\[k\] = {\$toneplot}.held\[11 + 40 * k\]
   let late\[k\] = {\$toneplot}.held\[43 + 40 * k\]
   let k = k + 1
@@ -168,92 +171,108 @@ wrdata sampler_short.txt early late
 .end
 "
 
-# The settled group steps and the comparator's own offset, from their benches
-write_file steps.sp [reused_deck [file join $root benches dac_weights.sp]]
+# Top-plate capacitance of one DAC half as it holds a sample: the array with its
+# bottom plates at VCM, the open sampler, the comparator input with its clock low
+# and the wire load. The 1 G resistor only sets the floating plate's operating point.
+set probe_hz 1e6
+write_file capacitance.sp "top-plate capacitance of one DAC half
+[string range [header] [string first "\n" [header]] end]
+vdd vdd 0 {vdd}
+vvref vref 0 {vref}
+vvcm vcm 0 {vcm}
+vtrack track 0 0
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
+xsample_p vdd 0 track inp inn top_p bootstrap_switch
+xdac_p vdd 0 vref vcm top_p [lrepeat 18 0] cdac_side
+xcompare vdd 0 0 top_p vcm cmp_p cmp_n comparator
+xwire_top_p top_p 0 cparasitic c=10f
+rbias top_p vcm 1g
+itop 0 top_p dc 0 ac 1
+.control
+ac lin 1 $probe_hz $probe_hz
+let side_f = imag(1 / v(top_p)) / (2 * pi * $probe_hz)
+echo side_f = \$&side_f
+.endc
+.end
+"
 
-# The edges need less resolution here than in the DC sets, tracking starts after
-# 12 ns of boot-capacitor charge instead of 30, and the offset search takes fewer
-# steps, to keep a run within its CPU budget.
-set steps 7
-set span_lsb 12.0
-set track_start_ns 12.0
-write_edge_decks
-set deck [reused_deck [file join $root benches comparator_offset.sp]]
-if {![regsub {while count < 16} $deck {while count < 8} deck]} { fail "benches/comparator_offset.sp has no 16-step search" }
+# The settled group steps and the comparator's own offset, from their benches
+write_file steps.sp [deck_of [file join $root benches dac_weights.sp]]
+set deck [deck_of [file join $root benches comparator_offset.sp]]
+if {![regexp {while count < (\d+)} $deck -> bisections] || $bisections < 14} {
+    fail "benches/comparator_offset.sp no longer bisects 14 times or more"
+}
 write_file offset.sp $deck
 
-set decks {edge_low.sp edge_high.sp noise.sp integration.sp tone.sp steps.sp offset.sp}
+set decks {noise.sp integration.sp tone.sp steps.sp offset.sp capacitance.sp}
 set failed [run_decks $decks $directory]
 if {[llength $failed]} { fail "block runs failed: $failed" }
 foreach deck $decks {
     if {[catch {read_log $deck} log($deck)]} { fail $log($deck) }
 }
 
-# OFFSET, NOISE AND DISTORTION
-set cmp_offset_v [expr {1e-3 * [value $log(offset.sp) offset_mv offset.sp]}]
-set integration_s [value $log(integration.sp) integration_s integration.sp]
+# OFFSET AND NOISE
+if {[catch {
+    set cmp_offset_v [expr {1e-3 * [value $log(offset.sp) offset_mv offset.sp]}]
+    set integration_s [value $log(integration.sp) integration_s integration.sp]
+    set side_f [value $log(capacitance.sp) side_f capacitance.sp]
+} message]} {
+    fail $message
+}
 if {$integration_s <= 0.0 || $integration_s > 8e-9} { fail "integration time $integration_s s is out of the evaluation phase" }
+if {!($side_f > 0.0)} { fail "top-plate capacitance of $side_f F" }
 lassign [read_columns [file join $directory comparator_noise.txt] 2] frequencies densities
-set cmp_noise_v [noise::integrated_sigma $frequencies $densities $integration_s]
+if {[catch {noise::integrated_sigma $frequencies $densities $integration_s} cmp_noise_v]} { fail $cmp_noise_v }
 
+# DISTORTION AND DROOP
 lassign [read_columns [file join $directory sampler_short.txt] 4] - early - late
+if {[llength $early] != $tone_samples} { fail "sampler_short.txt holds [llength $early] samples" }
 set phases {}
-for {set k 0} {$k < [llength $early]} {incr k} {
-    lappend phases [expr {2.0 * acos(-1) * $tone_hz * 200e-9 * $k}]
+for {set k 0} {$k < $tone_samples} {incr k} {
+    lappend phases [expr {2.0 * acos(-1) * $tone_hz * $tone_period * $k}]
 }
-lassign [sampler_fit::fit $phases $early] sampler_a2 sampler_a3 tone_amplitude
-set droop_v [sampler_fit::droop $early $late 0.95]
-
-# GROUP STEPS, GAIN AND OFFSET
-# The measured steps give the ratios of the groups. The two edges set the gain,
-# by one factor on every step, and the offset against the model's own levels.
-lassign [read_columns [file join $directory dac_steps.txt] 2] - measured_steps
-if {[llength $measured_steps] != 9} { fail "dac_steps.txt holds [llength $measured_steps] steps" }
-if {[catch {read_edges} edges]} { fail $edges }
-lassign $edges edge_low edge_high
-proc held {v} {
-    global sampler_a2 sampler_a3
-    return [expr {$v + $sampler_a2 * $v * $v + $sampler_a3 * $v * $v * $v}]
+if {[catch {
+    set harmonics [sampler_fit::harmonics $phases $early]
+    lassign [sampler_fit::terms $harmonics $tone_amplitude] sampler_a2 sampler_a3
+    set droop_v [sampler_fit::droop $early $late 0.95]
+} message]} {
+    fail $message
 }
-set levels [weights::transitions $measured_steps]
-set model_span [expr {[lindex $levels [expr {$code_high - 1}]] - [lindex $levels [expr {$code_low - 1}]]}]
-set scale [expr {([held $edge_high] - [held $edge_low]) / $model_span}]
-set steps_v [lmap step $measured_steps {expr {$step * $scale}}]
-set levels [weights::transitions $steps_v]
-set offset_v [expr {[lindex $levels [expr {$code_low - 1}]] - [held $edge_low] + $cmp_offset_v}]
-set gain [expr {($code_high - $code_low) * $lsb_ideal / ($edge_high - $edge_low)}]
 
-puts [format "gain = %.5f" $gain]
-puts [format "offset_mv = %.3f" [expr {1e3 * $offset_v}]]
-puts [format "step_scale = %.5f" $scale]
+if {[catch {dac_steps [file join $directory dac_steps.txt]} steps_v]} { fail $steps_v }
+
+# MODEL PARAMETERS
+set parameter_file [file join $directory model_params.txt]
+write_parameters $parameter_file [list temperature_c $env(SIGNOFF_TEMP) vref_v $vref steps_v $steps_v \
+    unit_sigma 0.005 side_f $side_f cmp_offset_v $cmp_offset_v cmp_noise_v $cmp_noise_v \
+    sampler_a2 $sampler_a2 sampler_a3 $sampler_a3 droop_v $droop_v]
+
+# MODEL RUNS
+if {[catch {
+    set parameters [model::read_parameters $parameter_file]
+    set image [model::build [file join $directory model]]
+    set figures [model::dnl_figures $image [dict merge $parameters {noise 0}] 500 0.8]
+    set figures [dict merge $figures [model::tone_figures $image $parameters 4096 5e6 2.42e6 0.5]]
+    set distortion [model::distortion_figures $image $parameters $tone_amplitude]
+} message]} {
+    fail "the model runs failed: $message"
+}
+
 puts [format "comparator_offset_mv = %.4f" [expr {1e3 * $cmp_offset_v}]]
 puts [format "integration_ns = %.4f" [expr {1e9 * $integration_s}]]
 puts [format "comparator_noise_uv = %.1f (.noise estimate)" [expr {1e6 * $cmp_noise_v}]]
+puts [format "side_pf = %.4f" [expr {1e12 * $side_f}]]
+puts [format "cp_ratio_pct = %.3f" [expr {100.0 * [dict get $parameters cp_ratio]}]]
+puts [format "sampler_hd2_dbc = %.2f" [dict get $harmonics hd2_dbc]]
+puts [format "sampler_hd3_dbc = %.2f" [dict get $harmonics hd3_dbc]]
 puts [format "sampler_a2 = %.4e" $sampler_a2]
 puts [format "sampler_a3 = %.4e" $sampler_a3]
 puts [format "droop_mv = %.4f" [expr {1e3 * $droop_v}]]
-
-# MODEL PARAMETERS
-# The array holds 256 units of 6.3 fF a side; the gain adds the top-plate parasitic.
-set parameters [file join $directory model_params.txt]
-set handle [open $parameters w]
-puts $handle "temperature_c $env(SIGNOFF_TEMP)"
-puts $handle "vref_v $vref"
-puts $handle "steps_v [join $steps_v]"
-puts $handle "units 128 64 32 16 8 4 2 1 1"
-puts $handle "unit_sigma 0.005"
-puts $handle "side_f [expr {256 * 6.3e-15 * $gain}]"
-puts $handle "offset_v $offset_v"
-puts $handle "cmp_offset_v $cmp_offset_v"
-puts $handle "cmp_noise_v $cmp_noise_v"
-puts $handle "sampler_a2 $sampler_a2"
-puts $handle "sampler_a3 $sampler_a3"
-puts $handle "droop_v $droop_v"
-close $handle
-
-# MODEL RUNS
-if {[catch {exec tclsh [file join $root tools model.tcl] $parameters [file join $directory model] draws tone 2>@1} output]} {
-    puts $output
-    fail "the model runs failed"
+dict for {name value} $figures {
+    puts "$name = $value"
 }
-puts $output
+puts [format "model_hd2_dbc = %.2f" [dict get $distortion model_hd2_dbc]]
+puts [format "model_hd3_dbc = %.2f" [dict get $distortion model_hd3_dbc]]
+puts [format "distortion_agreement_db = %.4f" \
+    [expr {abs([dict get $harmonics hd3_dbc] - [dict get $distortion model_hd3_dbc])}]]

@@ -53,6 +53,8 @@ if {[llength $samples] != 64} {
     error "sampler_post: expected 64 tone samples, found [llength $samples]"
 }
 puts [format "sfdr_db = %.2f" [spectrum::sfdr_db $samples]]
+puts [format "hd2_dbc = %.2f" [spectrum::harmonic_dbc $samples 2]]
+puts [format "hd3_dbc = %.2f" [spectrum::harmonic_dbc $samples 3]]
 
 # HELD DROOP
 # Window length on the 0.5 ns grid: 833 ns plus the first point.

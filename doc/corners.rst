@@ -138,7 +138,9 @@ DAC-request delay
 longer DAC-request delays, in coarse steps up to the first miss and then by
 halving the gap. The delay is the logic's ``dac_delay`` parameter. The
 buffers and bridges behind it add about 0.35 ns at tt, so the 1.15 ns of the
-CI runs stands for 1.5 ns at the DAC drivers.
+CI runs stands for 1.5 ns at the DAC drivers. The set converts the code
+centres 13, 128, 255, 256, 767, 768, 896 and 1010 at ss_cold, so each major
+carry is converted from both sides (``make delay-search``, 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +157,21 @@ CI runs stands for 1.5 ns at the DAC drivers.
    * - 4.15 ns
      - 0.5 LSB
      - all as aimed
-   * - 5.15 ns
-     - 0.5 LSB
-     - all as aimed
-   * - 5.65 ns
-     - 0.5 LSB
-     - all as aimed
-   * - 6.15 ns
+   * - 4.65 ns
      - 1.5 LSB (missed)
-     - 155 for 156 and 868 for 867
+     - 255 for 256 and 768 for 767
+   * - 5.15 ns
+     - 1.5 LSB (missed)
+     - 255 for 256 and 768 for 767
 
-The set still converts with the requests 5.65 ns after their edge, about
-6.0 ns at the DAC drivers, and fails at 6.15 ns. That margin is wider than
-the C8 settling alone suggests (4.7 ns to 0.25 LSB at ss_cold, of the
-8.3 ns low phase), because every input sits at a code centre, so a residue
-has to reach half an LSB before a code changes. The 1.5 ns budget that the
-flow's SDC will hold stands well inside it.
+The first codes to fail are the two at the C8 carry, 256 and 767, each
+read one code further from mid-scale, because the C8 step has not settled when
+b8 is decided. They fail at a delay of 4.65 ns, about 5.0 ns at the DAC
+drivers, and the set still converts at 4.15 ns, about 4.5 ns at the
+drivers. The margin over the 1.5 ns budget that the flow's SDC holds is
+therefore 3.0 ns, with the first failure 3.0 to 3.5 ns beyond the budget.
+
+The search recorded before this one placed its inputs 42 codes or more from
+the major carries and read every code as aimed up to 5.65 ns. That margin
+came from the inputs' distance to the carries, not from the C8 settling,
+so it overstated the margin by about 1.5 ns.

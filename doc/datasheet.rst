@@ -86,8 +86,11 @@ its falling edge, and VALID is high for the following CLK cycle.
 In slow mode the logic's clock is gated to one CLK cycle in five, so a
 conversion takes 60 CLK cycles (1 us) and the held charge must last 833 ns.
 The comparator still has one 8.3 ns CLK high phase for each decision. SLOW is
-synchronised by two flops and takes effect at the next conversion boundary.
-The first conversion after reset is valid.
+synchronised by two flops and taken at a conversion boundary: counting the
+rising CLK edges after a change of SLOW from 1, a conversion that starts at
+the third edge or later runs at the new rate, and one that starts at the
+first or second edge at the old rate. The first conversion after reset is
+valid.
 
 Timing at the pins:
 
@@ -103,8 +106,9 @@ Timing at the pins:
    * - tracking, fast mode
      - 1.5 CLK cycles (25 ns)
    * - DOUT to VALID
-     - DOUT is complete half a CLK cycle before VALID rises and holds for a
-       whole conversion
+     - VALID rises one CLK period after the last comparator pulse of its
+       conversion. DOUT is complete half a CLK cycle before VALID rises and
+       holds for a whole conversion
    * - DOUT and VALID output delay
      - at most 4.0 ns after the rising CLK edge at the slow corner (flow
        constraint)
@@ -130,8 +134,65 @@ noise is a .noise estimate. The first stage is held at the middle of its
 integration, and its input-referred density is weighted by sinc^2(pi f T),
 with T the integration time from the clock edge to the point where the
 integration nodes reach VDD/2 (``benches/model.tcl``). The kT/C noise of
-the sampling capacitance is added in the model. The SNDR rows include
+the sampling capacitance is added in the model, from the top-plate
+capacitance of one DAC half measured by an AC run at each corner: 1.747 pF
+at tt, 1.901 pF at ss_cold and 1.592 pF at ff_hot. The SNDR rows include
 both.
+
+Distortion
+----------
+
+The sampler's distortion is measured twice. The ``sampler`` bench takes
+the spectrum of its 64-point coherent record of a 2.0 Vpp tone at
+2.421875 MHz (31/64 of 5 MS/s). The ``model`` bench fits the first 25 held
+samples of the same tone and gives the model second and third order terms
+that reproduce the fitted HD2 and HD3. HD2 lies near -110 dBc or below,
+which is a few uV, so the two records differ there without consequence.
+The figures come from ``signoff sim`` of each bench at each corner on
+2026-12-25, at the corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sampler, 64-point record: HD2
+     - -123.3 dBc
+     - -114.0 dBc
+     - -138.0 dBc
+   * - sampler, 64-point record: HD3
+     - -81.45 dBc
+     - -75.75 dBc
+     - -82.66 dBc
+   * - sampler, 64-point record: SFDR
+     - 81.45 dB
+     - 75.75 dB
+     - 82.66 dB
+   * - model's sampler alone: HD2
+     - -119.0 dBc
+     - -107.6 dBc
+     - -116.7 dBc
+   * - model's sampler alone: HD3
+     - -81.59 dBc
+     - -75.61 dBc
+     - -82.76 dBc
+   * - model converter, 4096-point tone: SFDR
+     - 81.01 dB
+     - 75.45 dB
+     - 82.25 dB
+
+DC linearity sets
+-----------------
+
+The DC rows convert fixed sets of DC inputs, each placed at a code centre
+from two code edges that a block run finds at the corner. The fast set
+(8 inputs at 5 MS/s) converts codes 128, 255, 256, 767, 768 and 896 between
+its two ends, so each major carry is converted from both sides, and the
+slow set (4 inputs at 1 MS/s) converts 256 and 767. The ends lie at least
+1.90 V apart at the pins, 95% of the 2.0 Vpp full scale: codes 12 and 1011
+at tt and ff_hot, and 13 and 1010 at ss_cold.
 
 Results
 -------
@@ -169,9 +230,9 @@ the same CI run unless it names a single-bench run (``signoff sim ...
      - tt
      - model
    * - full scale used by the model
-     - 1.949 Vpp
+     - 1.951 Vpp
      - tt
-     - model, from two code edges
+     - model, from the group steps measured on the extracted DAC
    * - comparator noise, .noise estimate
      - 315 uV rms
      - tt
@@ -367,7 +428,9 @@ transistors.
 .. image:: cdac_side.png
 
 Layout of one DAC half (``cdac_side``): 16 x 16 units at 3.6 um pitch inside
-a dummy ring, with the switch row and its stdcell drivers below.
+a dummy ring, with the switch row and its stdcell drivers below. Each half
+measures 142.08 x 100.85 um (14,329 um2), so the two halves take
+0.0287 mm2 (``make layout``).
 
 Layout rules measured
 ---------------------

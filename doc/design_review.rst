@@ -43,9 +43,9 @@ and ``signoff run`` of the named benches on 2026-12-23.
        15 LSB off and clips a 2.0 Vpp tone.
      - high
      - The DC benches measure the gain at each corner in their block run and
-       print it. The model takes its gain and offset from two code edges of
-       its own block run and sets its tone 0.5 dB below the full scale that
-       they give.
+       print it. The model takes Cp/C from the sum of the group steps
+       measured on the extracted array at the corner, and sets its tone
+       0.5 dB below the full scale that they give.
      - ``dc_fast`` and ``dc_slow`` print ``gain`` and ``model_error_lsb``
        (rows ``model_agreement_fast`` and ``model_agreement_slow``); the
        ``model`` bench prints ``full_scale_vpp`` with ``sndr_db``
@@ -149,8 +149,9 @@ listed after them (L1 to L6).
        logic's budget at ss_cold, while TRACK and the comparator clock keep
        0.1 ns. The flow's SDC will hold the real logic to the same 1.5 ns.
      - ``dc_fast`` and ``dc_slow`` at ss_cold; ``make delay-search``
-       (the fast set converts up to 5.65 ns and fails at 6.15 ns, see
-       ``doc/corners.rst``); ``flow_setup_slow``, whose SDC holds every DAC
+       (with the carry codes in the set it converts up to 4.15 ns and
+       fails at 4.65 ns, at codes 256 and 767, see ``doc/corners.rst``);
+       ``flow_setup_slow``, whose SDC holds every DAC
        request, TRACK and the comparator clock to 1.5 ns after its edge at
        the slow Liberty with the 5% derate
    * - DR10
@@ -301,12 +302,191 @@ and run (``signoff sim`` of the named benches at tt and ss_cold,
        wire capacitance.
      - ``flow_hold_slow`` and ``flow_hold_fast``
    * - M4
-     - Two logic faults pass the logic bench: SLOW taken without its
-       synchroniser, which a zero-delay simulation cannot show, and VALID
-       one CLK cycle late in fast mode, which is still one cycle wide and
-       carries the right code.
+     - Two logic faults passed the logic bench: SLOW taken without its
+       synchroniser, which only moves the CLK edge at which a change takes
+       effect, and VALID one CLK cycle late in fast mode, which is still
+       one cycle wide and carries the right code.
      - low
-     - None yet. The synchroniser's input is a false path in the flow's
-       SDC, and no bench holds VALID to its cycle against the tracking
-       phase.
-     - not covered; both are misses of the logic bench
+     - The bench holds both to the cycle. A conversion that starts at the
+       third CLK rise after a SLOW change or later runs at the new pace,
+       one that starts at the first or second at the old pace, and the
+       stimulus starts conversions at each of those rises in both
+       directions. VALID must rise exactly one CLK period after the tenth
+       comparator pulse, and DOUT may change only between that pulse and
+       the VALID rise.
+     - ``logic_bench``; planted faults ``logic_slow_unsynchronised`` and
+       ``logic_valid_late``
+
+Review of the model, the benches and the power runs, and of the plan for stages 4 to 6
+--------------------------------------------------------------------------------------
+
+A reading of the landed model, its block fits, the DC benches, the corner
+records and the power runs found that three checks could not fail on their
+own (DR15 to DR18). A reading of the extended plan for the power cuts, the
+power-down pin, the drawn leaves and the CPU target found DR19 to DR24.
+The figures below come from ``signoff sim`` of the named benches and from
+``make test`` on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR15
+     - The DC benches ran the model fitted to the same two code edges that
+       placed their inputs, so it was an ideal quantiser that read the
+       aimed codes whatever it did with the group weights, Cp, offset or
+       droop. A model with C8 1% off still agreed.
+     - high
+     - The DC benches measure their corner's group steps (``dac_weights``
+       deck), the comparator offset (``comparator_offset`` deck) and the
+       held-charge loss over a slow conversion (``leakage`` deck) beside
+       the conversions, and run the model on those alone, with noise and
+       mismatch off. Cp/C comes from the sum of the steps. The edges only
+       place the inputs.
+     - ``model_error_lsb`` in ``dc_fast`` and ``dc_slow``;
+       ``tests/test_agreement.tcl`` on the recorded ``dc_fast`` run at tt:
+       0 LSB as measured, 3 and 2 LSB with the C8 step 1% heavy and light,
+       13 LSB with Cp left out
+   * - DR16
+     - The sampler's distortion was fitted on 12 held samples that reached
+       62% of the peak, so the model's sampler was about 7 dB worse in HD3
+       than the ``sampler`` bench at ss_cold, and the model's SFDR read
+       70.0007 dB against the 70 dB stretch row.
+     - high
+     - The fit takes the first 25 held samples of the sampler bench's own
+       tone, which reach 100% and 99.5% of the peak, by least squares on a
+       constant and the first three harmonics in phase and quadrature. The
+       model's second and third order terms reproduce the fitted HD2 and
+       HD3 in magnitude. At ss_cold the fit gives -75.61 dBc of HD3 against
+       -75.75 dBc from the 64-point record, and the model's SFDR reads
+       75.45 dB.
+     - own row ``distortion_agreement_db`` (1 dB); ``sampler`` and
+       ``model`` print their HD2 and HD3 side by side in the datasheet;
+       ``tests/test_block_fits.tcl`` fits the recorded ss_cold tone
+   * - DR17
+     - The droop was a loss in the fit, negated in the model's parameters,
+       so the model's held charge grew. The kT/C noise used 256 x 6.3 fF at
+       every corner. The model bench's offset search had 8 steps and
+       printed -0.1165 mV, its bracket midpoint, at every corner.
+     - medium
+     - ``droop_v`` is the loss of a held +0.95 V over 160 ns, positive when
+       the held difference falls, from the fit to the model. The model
+       bench measures the top-plate capacitance of one half by an AC run
+       (1.747, 1.901 and 1.592 pF at tt, ss_cold and ff_hot) and takes kT/C
+       from it. The offset search keeps the deck's 16 steps (0.9 uV) and
+       reads -0.0050, -0.0023 and -0.0105 mV at the three corners.
+     - ``tests/test_model.tcl``: a recorded loss and a recorded growth each
+       move the model's held voltage by the recorded amount;
+       ``comparator_offset_mv`` and ``side_pf`` of the ``model`` bench
+   * - DR18
+     - The nearest DC inputs lay 42 codes from the major carries, so an
+       unsettled C8 or C7 step could move no code, and the delay search
+       tested something else.
+     - high
+     - The fast set converts the code centres 128, 255, 256, 767, 768 and
+       896 between its ends, and the slow set 256 and 767. ``dac_settling``
+       steps C7 one CLK cycle after C8 with C8 held, and reads 3.38, 3.89
+       and 2.98 ns at tt, ss_cold and ff_hot. The delay search, run again
+       with the new set, converts up to 4.15 ns of DAC-request delay and
+       first fails at the C8 carry (256 and 767) at 4.65 ns, 3.0 ns or more
+       beyond the 1.5 ns budget (``doc/corners.rst``).
+     - ``dc_fast``, ``dc_slow``; own row ``c7_settling`` (6.8 ns);
+       ``make delay-search``
+   * - DR19
+     - Power is 25.8 uW fixed plus 32.3 pJ a conversion, most of it in the
+       logic's clocks, and the 1 MS/s row has 3% of margin.
+     - medium
+     - Power by block and the clock cuts, in the power work that follows.
+     - not covered yet; the power work names its runs
+   * - DR20
+     - A power-down gate ahead of the run gate adds 0.12 to 0.30 ns to every
+       DAC request against 0.033 ns of setup slack at the slow corner.
+     - high
+     - PD joins the run gate's enable, in the power-down work that follows.
+     - not covered yet; ``flow_setup_slow`` after that change
+   * - DR21
+     - If PD stops the clock at the end of cycle 11, TRACK and VALID stay
+       high through power-down; one edge earlier, the last conversion loses
+       its VALID.
+     - high
+     - The sequencer goes to IDLE with TRACK low, and the gate closes after
+       VALID has been cleared, in the power-down work that follows.
+     - not covered yet; the logic bench's power-down cases
+   * - DR22
+     - End inputs fixed at codes 13 and 1010 lie 1.898 V apart at tt and
+       1.896 V at ff_hot, below the 1.90 V that 95% of full scale needs.
+     - high
+     - Only the carry codes are fixed. The ends are rounded outward about
+       the converter's own mid-scale until they lie 1.90 V apart or more
+       (codes 12 and 1011 at tt and ff_hot).
+     - the span check of ``dc_fast`` and ``dc_slow`` (``span_v``);
+       ``tests/test_endpoint.tcl``
+   * - DR23
+     - A ``ref_decap`` row on the VREF dip after a C8 step cannot fail when
+       the decap is missing.
+     - medium
+     - The row holds each net's capacitance from an AC run, in the work
+       that draws ``ref_decap``.
+     - not covered yet; ``ref_decap.toml`` and its planted layout fault
+   * - DR24
+     - A 10 uW fixed-power target lies below the six flops that must see
+       the free-running CLK (11.5 uW).
+     - medium
+     - Targets of 15 uW fixed and 27 pJ a conversion, in the power work
+       that follows.
+     - not covered yet; ``power_slow`` and ``power_fast`` with the power by
+       block
+
+Findings while building the repairs
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - ``dac_settling`` printed a negative C8 settling time, which passes
+       its 6.8 ns rows, when the top-plate difference did not move at all,
+       and a reset time of 0 when the bottom plate did not move.
+     - medium
+     - The deck prints no figure when a step or the reset is not seen, so
+       the rows fail. The C7 step has the same guard.
+     - ``dac_c8_settling``, ``c8_settling``, ``c7_settling``,
+       ``dac_reset_settling``
+   * - W2
+     - ``distortion_agreement_db`` reads 0.0000 at every corner, because the
+       model's terms are solved to reproduce the fitted HD3. The row checks
+       the path from the fit to the model, not the fit.
+     - low
+     - The fit is held against the 64-point record of the ``sampler`` bench
+       by a test on the recorded ss_cold tone (within 0.3 dB), and the
+       datasheet shows both records by corner.
+     - ``distortion_agreement_db``; ``tests/test_block_fits.tcl``
+   * - W3
+     - At DC the transistors read a 0.06% larger gain than the group steps
+       give (Cp/C of 2.597% from the edges, 2.533% from the steps at tt).
+       The model has no sampler gain term, so the ends of the DC sets sit
+       0.3 LSB off their centres in the model.
+     - low
+     - None. The DC inputs at code centres leave 0.5 LSB, and the model
+       reads every code of the sets as the transistors do.
+     - ``model_error_lsb`` at every corner
+   * - W4
+     - In a mismatch sample the block decks draw other devices than the
+       conversion runs, because ngspice draws mismatch in instance order
+       (a comparator offset of 2.79 mV alone read -12.30 mV with the
+       samplers and DAC halves placed ahead of it).
+     - low
+     - The DC benches check the model at the corners only and say so in a
+       mismatch sample.
+     - ``model_agreement_fast`` and ``model_agreement_slow`` at the corners

@@ -133,9 +133,16 @@ KLU stopped a stdcell conversion run
 
 With ``.option klu`` in the conversion decks, one of the four runs of
 ``dc_fast_stdcell`` at tt stopped at 250 ns with "timestep too small" on the
-clock input, and the other three went on. The stdcell decks keep ngspice's
+clock input, and the other three went on. The stdcell decks kept ngspice's
 default solver. On the ``dac_settling`` deck KLU gave the same figures but
 took 41 s against 34 s, so that deck keeps the default solver too.
+
+With the flow's final netlist in place of the Yosys netlist, KLU was tried
+again (2026-12-25). All four runs of ``dc_fast_stdcell`` at tt finished, and
+a run of two fast conversions read 185.810 uW against 185.808 uW with the
+default solver, with the same codes and edges. The 1 MS/s power run read
+58.095 uW against 58.094 uW in 1069 s of CPU against 1494 s. Both stdcell
+benches now use KLU.
 
 Switch sources broke the Metal2 area rule
 -----------------------------------------
@@ -202,6 +209,10 @@ edges are found in 7 bisection steps over 24 LSB after 12 ns of boot
 capacitor charge, the offset search takes 8 steps, the group steps are
 45 ns apart with a 0.5 ns print step, and the tone run holds 12 samples.
 The edges moved by less than 0.05 mV and the steps by less than 1e-7 V.
+When the model later moved to measured parameters alone, the bench dropped
+its edge decks, went back to the offset deck's 16 steps and took 25 tone
+samples, and it took about 3.4 CPU minutes a run at tt (``signoff sim`` of
+``model``, 2026-12-25).
 
 Flow netlist over the 1 MS/s power
 ----------------------------------
@@ -264,3 +275,26 @@ model bench from 8 to 10 (9.2 minutes measured in that run) and those of
 ``dac_weights`` from 6 to 8 (7.8 minutes measured). In the clean-clone CI
 run that followed (2026-12-24), the sampler at ss_cold took 18.6 minutes
 and the model bench at tt 5.7 minutes, and every row printed.
+
+The error scan of the block decks read a figure as an error
+-----------------------------------------------------------
+
+The first ``dc_fast`` run at tt that measured its own model parameters
+(``signoff sim``, 2026-12-25) stopped before the model ran with "model run
+failed: loss.sp: leak_error_mv = 0.000105042". The block-run helper fails a
+deck whose log holds "error" anywhere, to catch ngspice's messages, and the
+``leakage`` deck prints its figure as ``leak_error_mv``. The scan now looks
+for "Error" or "ERROR" as a word of its own.
+
+A looser tolerance stopped a stdcell conversion
+-----------------------------------------------
+
+To cut CPU time the conversion decks were tried at reltol 1e-3. On the
+co-simulated decks it halved the time points (49971 against 25951 Newton
+iterations for two fast conversions at tt, 56466 against 31739 for one slow
+conversion at ff_hot) and moved the top-plate difference at every decision
+by less than 15 uV, with the same codes, so those decks run at 1e-3. A
+stdcell deck of the fast set at tt stopped at 175 ns with "timestep too
+small" on the gate of the P sampler, so the stdcell decks stay at 1e-4.
+The stdcell power run at 1 MS/s finished at 1e-3 but read 57.79 uW against
+58.09 uW.

@@ -376,3 +376,6 @@ os.makedirs("build/gds", exist_ok=True)
 options = pya.SaveLayoutOptions()
 options.add_cell(top.cell_index())
 layout.write("build/gds/cdac_side.gds", options)
+
+size = top.dbbox()
+print(f"cdac_side: {size.width():.2f} x {size.height():.2f} um, {size.width() * size.height():.0f} um2")

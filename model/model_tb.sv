@@ -43,12 +43,8 @@ module model_tb;
     $fclose(handle);
   endtask
 
-  // CONVERSIONS
+  // INPUTS
   real inputs[$];
-  int  codes[$];
-  int  expected[$];
-  int  mismatches = 0;
-  int  next_input = 0;
 
   task automatic read_inputs(input string path);
     int handle;
@@ -59,6 +55,31 @@ module model_tb;
     $fclose(handle);
     if (inputs.size() == 0) $fatal(1, "model_tb: no input in %s", path);
   endtask
+
+  // HELD DIFFERENCE
+  // The logic stays in reset, so TRACK stays low and each input is sampled here.
+  task automatic write_held(input string path, input real hold);
+    int handle;
+    real early;
+    handle = $fopen(path, "w");
+    if (handle == 0) $fatal(1, "model_tb: cannot write %s", path);
+    foreach (inputs[index]) begin
+      vinp = u_model.vcm + 0.5 * inputs[index];
+      vinn = u_model.vcm - 0.5 * inputs[index];
+      #1;
+      u_model.hold_input();
+      early = u_model.held_difference();
+      #(hold);
+      $fwrite(handle, "%.12e %.12e\n", early, u_model.held_difference());
+    end
+    $fclose(handle);
+  endtask
+
+  // CONVERSIONS
+  int  codes[$];
+  int  expected[$];
+  int  mismatches = 0;
+  int  next_input = 0;
 
   // The input of a conversion is applied when its tracking starts. Its code comes
   // out with the VALID of the same conversion, before the next one is sampled.
@@ -81,6 +102,8 @@ module model_tb;
     string levels_path;
     string inputs_path;
     string codes_path;
+    string held_path;
+    real hold;
     int draws;
     int handle;
     int slow_mode;
@@ -92,8 +115,20 @@ module model_tb;
       $finish;
     end
 
+    if ($value$plusargs("held=%s", held_path)) begin
+      if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("hold=%f", hold))
+        $fatal(1, "model_tb: +held=FILE needs +inputs=FILE and +hold=NS");
+      if (!(hold >= 0.0)) $fatal(1, "model_tb: hold time %g ns", hold);
+      read_inputs(inputs_path);
+      // TRACK leaves X on the first clock edges of the reset, which samples too.
+      repeat (3) @(posedge clk);
+      if (track !== 1'b0) $fatal(1, "model_tb: TRACK is not low in reset");
+      write_held(held_path, hold);
+      $finish;
+    end
+
     if (!$value$plusargs("inputs=%s", inputs_path) || !$value$plusargs("codes=%s", codes_path))
-      $fatal(1, "model_tb: give +levels=FILE, or +inputs=FILE and +codes=FILE");
+      $fatal(1, "model_tb: give +levels=FILE, +held=FILE, or +inputs=FILE and +codes=FILE");
     if (!$value$plusargs("slow=%d", slow_mode)) slow_mode = 0;
     slow = slow_mode[0];
     read_inputs(inputs_path);

@@ -122,7 +122,7 @@ module sar_adc_model (
     return difference + second * difference ** 2 + third * difference ** 3;
   endfunction
 
-  always @(negedge track) begin : sample
+  task automatic hold_input;
     real difference;
     real sigma;
     real sample;
@@ -141,12 +141,20 @@ module sar_adc_model (
     sampled_at = $realtime;
     decision_count = 0;
     decided = '0;
-  end
+  endtask
+
+  always @(negedge track) hold_input();
+
+  // Held difference with its droop, DAC at VCM. A positive droop_rate pulls it
+  // towards zero.
+  function automatic real held_difference;
+    real hold_s = ($realtime - sampled_at) * 1.0e-9;
+    return (held_p - held_n) * (1.0 - droop_rate * hold_s);
+  endfunction
 
   // COMPARATOR
   function automatic real top_difference;
-    real hold_s = ($realtime - sampled_at) * 1.0e-9;
-    return (held_p - held_n) * (1.0 - droop_rate * hold_s) + dac_difference(dac_up, dac_dn);
+    return held_difference() + dac_difference(dac_up, dac_dn);
   endfunction
 
   initial cmp_p = 1'b0;

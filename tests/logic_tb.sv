@@ -11,10 +11,7 @@ module logic_tb;
   localparam int  CYCLE_LIMIT = 30000;
   localparam int  RANDOM_INPUTS = 16;
   localparam int  PRINT_LIMIT = 40;
-
-  // SLOW passes two synchronizer flops before the boundary edge takes it, so a
-  // change this close to a boundary may wait for the next one.
-  localparam int  SYNC_CYCLES = 3;
+  localparam int  SLOW_LATENCY = 3;      // first CLK rise after a SLOW change that can start a conversion at the new pace
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -64,10 +61,12 @@ module logic_tb;
   endfunction
 
   // CLK WATCHDOG
-  int cycles = 0;
+  int      cycles = 0;                   // CLK rises so far
+  realtime clk_rise = -1.0e9;
 
   always @(posedge clk) begin
     cycles++;
+    clk_rise = $realtime;
     if (cycles == CYCLE_LIMIT) begin
       fail($sformatf("timeout after %0d CLK cycles", CYCLE_LIMIT));
       finish_run();
@@ -135,7 +134,7 @@ module logic_tb;
   real samples[$];
   int  sample_codes[$];
   int  sample_inputs[$];
-  int  sample_modes[$];                  // SLOW settled at the track rise, -1 when it was changing
+  int  sample_modes[$];                  // expected pace, 1 for slow
   int  next_input = 0;
   int  input_applied = -1;
   int  mode_at_rise = -1;
@@ -167,6 +166,7 @@ module logic_tb;
     int  index;
     int  mode;
     valids++;
+    check_valid_timing();
     if (samples.size() != 1) begin
       fail($sformatf("VALID with %0d held inputs waiting", samples.size()));
       if (samples.size() == 0) return;
@@ -191,10 +191,31 @@ module logic_tb;
       valid_before = (valid === 1'b1);
     end
 
-  // VALID WIDTH
+  // VALID TIMING
+  // VALID must rise one CLK period after the tenth comparator pulse, and DOUT may
+  // change only from that pulse to the VALID rise. The check runs at the CLK fall
+  // after the rise, so that the order of same-step events does not matter.
   realtime valid_rise = 0.0;
+  realtime tenth_pulse = -1.0e9;
+  realtime dout_changes[$];
 
   always @(posedge valid) valid_rise = $realtime;
+
+  always @(dout)
+    if (armed && rst_n === 1'b1) dout_changes.push_back($realtime);
+
+  task automatic check_valid_timing;
+    if (tenth_pulse < 0.0)
+      fail("VALID without a tenth comparator pulse");
+    else if (!near(valid_rise - tenth_pulse, PERIOD))
+      fail($sformatf("VALID rose %0.3f ns after the tenth comparator pulse", valid_rise - tenth_pulse));
+    foreach (dout_changes[n])
+      if (dout_changes[n] < tenth_pulse - SLACK || dout_changes[n] > valid_rise - SLACK)
+        fail($sformatf("DOUT changed %0.3f ns after the tenth comparator pulse, VALID rose after %0.3f ns",
+                       dout_changes[n] - tenth_pulse, valid_rise - tenth_pulse));
+    dout_changes.delete();
+    tenth_pulse = -1.0e9;
+  endtask
 
   always @(negedge valid)
     if (rst_n === 1'b1 && !near($realtime - valid_rise, PERIOD))
@@ -247,6 +268,51 @@ module logic_tb;
   always @(cmp_p)
     if (armed && $realtime - cmp_rise > slowest_decision) slowest_decision = $realtime - cmp_rise;
 
+  // SLOW LATENCY
+  // SLOW passes two flops on CLK and is taken at the rise that starts a conversion
+  // (its track rise). Counting the CLK rises after a SLOW change from 1, a
+  // conversion that starts at rise k runs at the new pace when k >= SLOW_LATENCY
+  // and at the old pace otherwise.
+  realtime slow_changed = -1.0e9;
+  int      change_rise = -1000;          // CLK rises before the last SLOW change
+  bit      slow_after_change = 1'b0;
+  bit      start_pending = 1'b0;
+  realtime start_time = 0.0;
+  int      start_distance = 0;           // CLK rises from the last SLOW change to the track rise
+  int      expected_mode = -1;
+  bit      distances_seen[0:1][1:SLOW_LATENCY];
+
+  // A SLOW change in the same time step as a CLK rise would leave the edge count
+  // to the simulator's event order, so the stimulus must keep them apart.
+  always @(posedge clk)
+    if ($realtime - slow_changed < SLACK) fail("SLOW changed at a CLK rise");
+
+  always @(slow) begin
+    if ($realtime - clk_rise < SLACK) fail("SLOW changed at a CLK rise");
+    if (cycles - change_rise < SLOW_LATENCY) fail("SLOW changed again before the last change was taken");
+    slow_changed = $realtime;
+    change_rise = cycles;
+    slow_after_change = slow;
+  end
+
+  // The track rise shares its time step with the CLK rise that starts the
+  // conversion, so the rise count is read at the following CLK fall.
+  always @(posedge track)
+    if (rst_n === 1'b1) begin
+      start_pending = 1'b1;
+      start_time = $realtime;
+    end
+
+  always @(negedge clk)
+    if (start_pending) begin
+      start_pending = 1'b0;
+      if (!near(start_time, clk_rise)) fail($sformatf("track rose %0.3f ns after a CLK rise", start_time - clk_rise));
+      start_distance = cycles - change_rise;
+      expected_mode = (start_distance >= SLOW_LATENCY) ? slow_after_change : !slow_after_change;
+      mode_at_rise = expected_mode;
+      if (start_distance >= 1 && start_distance <= SLOW_LATENCY) distances_seen[slow_after_change][start_distance] = 1'b1;
+    end
+
   // CONVERSION PACE
   // The pace of a conversion is read from its comparator pulses. A slow conversion
   // after a fast one or a reset starts with a cycle 0 of 1 to 5 CLK cycles, as the
@@ -256,18 +322,13 @@ module logic_tb;
   realtime track_rise = 0.0;
   realtime track_fall = 0.0;
   realtime pulses[$];
-  realtime slow_changed = -1.0e9;
-  logic    slow_at_rise;
-  bit      slow_before_change;
   bit      leads_seen[1:5];
 
-  always @(slow) begin
-    slow_before_change = !slow;
-    slow_changed = $realtime;
-  end
-
   always @(posedge cmp_clk)
-    if (rst_n === 1'b1 && open) pulses.push_back($realtime);
+    if (rst_n === 1'b1 && open) begin
+      pulses.push_back($realtime);
+      if (pulses.size() == 10) tenth_pulse = $realtime;
+    end
 
   always @(negedge track)
     if (rst_n === 1'b1) track_fall = $realtime;
@@ -277,10 +338,7 @@ module logic_tb;
       if (open) close_conversion();
       open = 1'b1;
       track_rise = $realtime;
-      slow_at_rise = slow;
       pulses.delete();
-      if ($realtime - slow_changed > SYNC_CYCLES * PERIOD) mode_at_rise = slow;
-      else                                                 mode_at_rise = -1;
       vinp = VCM + 0.5 * inputs[next_input % inputs.size()];
       vinn = VCM - 0.5 * inputs[next_input % inputs.size()];
       input_applied = next_input % inputs.size();
@@ -317,10 +375,9 @@ module logic_tb;
         return;
       end
 
-    if (track_rise - slow_changed > SYNC_CYCLES * PERIOD) begin
-      if (mode != slow_at_rise) fail($sformatf("conversion at slow pace %0d with SLOW settled at %b", mode, slow_at_rise));
-    end else if (mode != slow_at_rise && mode != slow_before_change)
-      fail($sformatf("conversion at slow pace %0d across a SLOW change", mode));
+    if (mode != expected_mode)
+      fail($sformatf("conversion at slow pace %0d, started %0d CLK rises after SLOW changed to %b",
+                     mode, start_distance, slow_after_change));
 
     if (mode == 0) begin
       if (!near(width, 1.5 * PERIOD)) fail($sformatf("fast track lasted %0.3f ns", width));
@@ -393,6 +450,10 @@ module logic_tb;
     rst_n = 1'b0;
     open = 1'b0;
     previous_mode = -1;
+    start_pending = 1'b0;
+    expected_mode = -1;
+    tenth_pulse = -1.0e9;
+    dout_changes.delete();
     samples.delete();
     sample_codes.delete();
     sample_inputs.delete();
@@ -447,14 +508,13 @@ module logic_tb;
       wait_conversions(3);
     end
 
-    // SLOW changes close to the conversion boundary
+    // SLOW changes 5 to 1 CLK rises before a slow boundary and 1 to 5 before a fast one
     for (int phase = 0; phase < 5; phase++) begin
       wait_pulse(10);
       repeat (phase) @(posedge clk);
       #2.1 slow = 1'b0;
       wait_conversions(3);
-      wait_pulse(10);
-      repeat (phase) @(posedge clk);
+      wait_pulse(10 - phase);
       #2.1 slow = 1'b1;
       wait_conversions(3);
     end
@@ -472,14 +532,14 @@ module logic_tb;
     end
 
     // reset in a slow conversion
-    slow = 1'b1;
+    #3.0 slow = 1'b1;
     wait_conversions(3);
     wait_pulse(3);
     #6.0 reset_for(3, "reset in a slow conversion");
     wait_conversions(2);
 
     // reset in a fast conversion
-    slow = 1'b0;
+    #3.0 slow = 1'b0;
     wait_conversions(3);
     wait_pulse(6);
     #3.1 reset_for(2, "reset in a fast conversion");
@@ -498,6 +558,10 @@ module logic_tb;
       fail($sformatf("comparator decisions took up to %0.3f ns, not %0.3f ns", slowest_decision, decision_delay));
     for (int lead = 1; lead <= 5; lead++)
       if (!leads_seen[lead]) fail($sformatf("no fast-to-slow change met the divider %0d cycles before its tick", lead));
+    for (int level = 0; level <= 1; level++)
+      for (int distance = 1; distance <= SLOW_LATENCY; distance++)
+        if (!distances_seen[level][distance])
+          fail($sformatf("no conversion started %0d CLK rises after SLOW changed to %0d", distance, level));
     for (int n = 0; n < case_inputs; n++) begin
       if (!covered_fast[n]) fail($sformatf("case input %0.6f V has no correct code in fast mode", inputs[n]));
       if (!covered_slow[n]) fail($sformatf("case input %0.6f V has no correct code in slow mode", inputs[n]));

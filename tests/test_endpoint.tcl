@@ -81,30 +81,34 @@ check "first code one high fails too" {$score > 1.0}
 # SET PLACEMENT
 # Gain 1 and no offset: code c steps up at (c - 512) LSB.
 set lsb [expr {2.0 / 1024}]
+set carries {128 255 256 767 768 896}
 set low [expr {(15 - 512) * $lsb}]
 set high [expr {(1009 - 512) * $lsb}]
-set codes [endpoint::codes $low 15 $high 1009 8 1.9]
-check "ideal 8-input set ends rounded outward" {[lindex $codes 0] == 25 && [lindex $codes end] == 998}
-check "ideal 8-input set middle code" {[lindex $codes 3] == 442 || [lindex $codes 3] == 443}
+set codes [endpoint::codes $low 15 $high 1009 $carries 1.9]
+check "ideal set ends rounded outward" {[lindex $codes 0] == 25 && [lindex $codes end] == 998}
+check "inner codes kept in order" {[lrange $codes 1 end-1] eq $carries}
 set inputs [endpoint::centres $low 15 $high 1009 $codes]
-check "ideal 8-input set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
-check "ideal 8-input set spans less than 1.91 V" {[lindex $inputs end] - [lindex $inputs 0] < 1.9 + 2 * $lsb}
-# gain 1.023: the full scale shrinks, so the end codes move out
-set low [expr {(15 - 512) * $lsb / 1.023}]
-set high [expr {(1009 - 512) * $lsb / 1.023}]
-set codes [endpoint::codes $low 15 $high 1009 4 1.9]
+check "ideal set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
+check "ideal set spans less than 1.91 V" {[lindex $inputs end] - [lindex $inputs 0] < 1.9 + 2 * $lsb}
+check "carry codes at their centres" {abs([lindex $inputs 3] - (256 - 511.5) * $lsb) < 1e-12}
+# gain 1.026: the full scale shrinks, so the end codes move out to 999 codes apart
+set low [expr {(15 - 512) * $lsb / 1.026}]
+set high [expr {(1009 - 512) * $lsb / 1.026}]
+set codes [endpoint::codes $low 15 $high 1009 {256 767} 1.9]
 set inputs [endpoint::centres $low 15 $high 1009 $codes]
-check "gain 1.023 widens the codes" {[lindex $codes 0] == 13 && [lindex $codes end] == 1010}
-check "gain 1.023 set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
-# an offset of 14 LSB moves the set along with the code range
+check "gain 1.026 widens the ends" {$codes eq {12 256 767 1011}}
+check "gain 1.026 set spans 1.90 V" {[lindex $inputs end] - [lindex $inputs 0] >= 1.9}
+# an offset of 14 LSB moves the ends along with the code range, not the carries
 set offset [expr {14 * $lsb}]
-set low [expr {(15 - 512) * $lsb / 1.023 - $offset}]
-set high [expr {(1009 - 512) * $lsb / 1.023 - $offset}]
-set codes [endpoint::codes $low 15 $high 1009 4 1.9]
+set low [expr {(15 - 512) * $lsb / 1.026 - $offset}]
+set high [expr {(1009 - 512) * $lsb / 1.026 - $offset}]
+set codes [endpoint::codes $low 15 $high 1009 {256 767} 1.9]
 set inputs [endpoint::centres $low 15 $high 1009 $codes]
-check "offset set keeps the codes of no offset" {$codes eq {13 346 677 1010}}
+check "offset set keeps the codes of no offset" {$codes eq {12 256 767 1011}}
 check "offset set moves by the offset" {abs([lindex $inputs 0] + [lindex $inputs end] + 2 * $offset) < $lsb}
-raises "set past the end of the range" { endpoint::codes [expr {-0.9 * 1.02}] 15 [expr {0.9 * 1.02}] 1009 4 2.1 }
+raises "set past the end of the range" { endpoint::codes [expr {-0.9 * 1.02}] 15 [expr {0.9 * 1.02}] 1009 {256} 2.1 }
+raises "inner code beyond an end" { endpoint::codes $low 15 $high 1009 {256 1015} 1.9 }
+raises "garbled inner code" { endpoint::codes $low 15 $high 1009 {256 7x7} 1.9 }
 
 # BAD INPUT
 raises "garbled code" { endpoint::worst {0 1 2} {0 1x 2} }
@@ -113,8 +117,8 @@ raises "unequal lengths" { endpoint::worst {0 1 2} {0 1} }
 raises "too few points" { endpoint::worst {0 1} {0 1} }
 raises "no input span" { endpoint::worst {1 1 1} {0 1 2} }
 raises "edges out of order" { endpoint::centres 1.1 110 0.1 10 {50} }
-raises "garbled edge" { endpoint::codes 0.1x 15 0.9 1009 8 1.9 }
-raises "placement edges out of order" { endpoint::codes 0.9 15 -0.9 1009 8 1.9 }
+raises "garbled edge" { endpoint::codes 0.1x 15 0.9 1009 {256} 1.9 }
+raises "placement edges out of order" { endpoint::codes 0.9 15 -0.9 1009 {256} 1.9 }
 
 if {$failures} {
     puts "endpoint tests: $failures failed"

@@ -58,6 +58,26 @@ set single [spectrum::sfdr_db [tone 64 5 {9 -60}]]
 set doubled [spectrum::sfdr_db [tone 64 5 [list 9 [expr {-60 + 20.0 * log10(2.0)}]]]]
 expect_near doubled_spur_step [expr {$single - $doubled}] 6.0206 0.01
 
+# HARMONICS AT THEIR FOLDED BINS
+# In a 64-point record the tone of bin 31 has its second harmonic at bin 2 and its
+# third at bin 29. A larger spur elsewhere must not be taken for either.
+expect_near folded_bin_second [spectrum::harmonic_bin 64 31 2] 2 0
+expect_near folded_bin_third [spectrum::harmonic_bin 64 31 3] 29 0
+expect_near unfolded_bin_third [spectrum::harmonic_bin 64 7 3] 21 0
+expect_near nyquist_bin [spectrum::harmonic_bin 64 16 2] 32 0
+set folded [tone 64 31 {2 -70 29 -76 10 -60}]
+expect_near second_at_bin_2 [spectrum::harmonic_dbc $folded 2] -70.0 0.05
+expect_near third_at_bin_29 [spectrum::harmonic_dbc $folded 3] -76.0 0.05
+set swapped [tone 64 31 {2 -76 29 -70 10 -60}]
+expect_near second_swapped [spectrum::harmonic_dbc $swapped 2] -76.0 0.05
+expect_near third_swapped [spectrum::harmonic_dbc $swapped 3] -70.0 0.05
+expect_near third_unfolded [spectrum::harmonic_dbc [tone 64 7 {14 -66 21 -81}] 3] -81.0 0.05
+expect_error harmonic_on_dc {spectrum::harmonic_bin 64 16 4}
+expect_error harmonic_on_signal {spectrum::harmonic_bin 64 16 3}
+expect_error first_order {spectrum::harmonic_bin 64 31 1}
+expect_error garbled_order {spectrum::harmonic_dbc $folded 2x}
+expect_error garbled_harmonic_sample {spectrum::harmonic_dbc [lreplace $folded 5 5 abc] 2}
+
 # BAD INPUT
 set garbled [tone 64 7 {14 -70}]
 lset garbled 17 0.1x

@@ -71,36 +71,38 @@ proc endpoint::score {inputs codes} {
     return [list [expr {$worst + 0.5}] $index]
 }
 
-# Codes of a DC set of count inputs, given two measured code edges: the code centres
-# nearest to evenly spaced voltages from -span/2 to +span/2 about the converter's own
-# mid-scale (the edge of code 512), with the two end codes rounded outward so that
-# the set spans at least span volts. Without offset the set runs from -span/2 to
-# +span/2 V; with one it moves along, so that it stays inside the code range.
-proc endpoint::codes {edge_low code_low edge_high code_high count span} {
-    foreach value [list $edge_low $code_low $edge_high $code_high $count $span] { check_number $value edge }
+# Codes of a DC set, given two measured code edges: the inner codes as they are, and
+# two end codes at the code centres nearest to span/2 either side of the converter's
+# own mid-scale (the edge of code 512), rounded outward so that the ends lie at least
+# span volts apart. An offset moves the ends along with the code range.
+proc endpoint::codes {edge_low code_low edge_high code_high inner span} {
+    foreach value [list $edge_low $code_low $edge_high $code_high $span] { check_number $value edge }
     if {$code_high <= $code_low || $edge_high <= $edge_low} {
         error "endpoint: edges out of order"
     }
-    if {$count < 2 || $span <= 0} {
-        error "endpoint: a set needs two inputs and a span"
+    if {$span <= 0} {
+        error "endpoint: a set needs a span"
     }
     set lsb [expr {double($edge_high - $edge_low) / ($code_high - $code_low)}]
     set middle [expr {$edge_low + (512 - $code_low) * $lsb}]
-    set codes {}
-    for {set k 0} {$k < $count} {incr k} {
-        set target [expr {$middle - 0.5 * $span + $span * $k / ($count - 1)}]
+    set ends {}
+    foreach side {-1 1} {
+        set target [expr {$middle + 0.5 * $side * $span}]
         set position [expr {($target - $edge_low) / $lsb + $code_low - 0.5}]
-        if {$k == 0} {
-            set code [expr {int(floor($position))}]
-        } elseif {$k == $count - 1} {
-            set code [expr {int(ceil($position))}]
-        } else {
-            set code [expr {int(round($position))}]
-        }
+        set code [expr {int($side < 0 ? floor($position) : ceil($position))}]
         if {$code < 1 || $code > 1022} {
             error "endpoint: code $code for [format %.4f $target] V lies at the end of the range"
         }
-        lappend codes $code
+        lappend ends $code
     }
-    return $codes
+    lassign $ends first last
+    foreach code $inner {
+        if {![string is integer -strict $code]} {
+            error "endpoint: inner code '$code' is not an integer"
+        }
+        if {$code <= $first || $code >= $last} {
+            error "endpoint: inner code $code lies outside the ends $first and $last"
+        }
+    }
+    return [list $first {*}$inner $last]
 }

@@ -94,26 +94,38 @@ proc model::convert {image parameters inputs {slow 0}} {
     return $codes
 }
 
-# FIT TO A BLOCK RUN
-# Sets cp_ratio and offset so that the model's edges of code_low and code_high fall
-# on the measured ones. The measured edges are input volts, so they are first taken
-# through the sampler distortion to held volts.
-proc model::fit {image parameters edge_low code_low edge_high code_high} {
-    linearity::check_numbers [list $edge_low $code_low $edge_high $code_high] edge
-    if {!($code_high > $code_low) || !($edge_high > $edge_low)} {
-        error "model: edges out of order"
+# Held difference of each input at the sampling instant and hold_ns later, with the
+# logic in reset and noise off. One {early late} pair an input.
+proc model::held {image parameters inputs hold_ns} {
+    set folder [file dirname $image]
+    set input_path [file join $folder held_inputs.txt]
+    set held_path [file join $folder held.txt]
+    file delete $held_path
+    linearity::check_numbers $inputs input
+    linearity::check_numbers [list $hold_ns] "hold time"
+    if {![llength $inputs]} {
+        error "model: no input to hold"
     }
-    set bare [dict merge $parameters {cp_ratio 0 offset 0}]
-    set levels [lindex [levels $image $bare 0] 0]
-    set second [expr {[dict exists $parameters second] ? [dict get $parameters second] : 0.0}]
-    set third [expr {[dict exists $parameters third] ? [dict get $parameters third] : 0.0}]
-    foreach name {low high} edge [list $edge_low $edge_high] code [list $code_low $code_high] {
-        set held($name) [expr {$edge + $second * $edge ** 2 + $third * $edge ** 3}]
-        set bare_level($name) [lindex $levels [expr {$code - 1}]]
+    if {$hold_ns < 0} {
+        error "model: hold time $hold_ns ns is negative"
     }
-    set attenuation [expr {($bare_level(high) - $bare_level(low)) / ($held(high) - $held(low))}]
-    set offset [expr {$held(low) - $bare_level(low) / $attenuation}]
-    return [dict merge $parameters [dict create cp_ratio [expr {$attenuation - 1.0}] offset $offset]]
+    set handle [open $input_path w]
+    puts $handle [join $inputs \n]
+    close $handle
+    simulate $image [dict merge $parameters {noise 0}] [list +held=$held_path +inputs=$input_path +hold=$hold_ns]
+    set pairs {}
+    foreach line [read_lines $held_path] {
+        set pair [regexp -all -inline {\S+} $line]
+        if {[llength $pair] != 2} {
+            error "model: unreadable held line '$line'"
+        }
+        linearity::check_numbers $pair "held value"
+        lappend pairs $pair
+    }
+    if {[llength $pairs] != [llength $inputs]} {
+        error "model: [llength $pairs] held values for [llength $inputs] inputs"
+    }
+    return $pairs
 }
 
 # Full scale in volts peak to peak and the mid-scale input, from nominal levels
@@ -138,6 +150,14 @@ proc model::tone_figures {image parameters count rate frequency backoff_db} {
     set codes [convert $image $parameters [linearity::tone $count $bin $amplitude $middle]]
     return [dict create sndr_db [spectrum::sndr_db $codes] sfdr_db [spectrum::sfdr_db $codes] \
         full_scale_vpp $full_scale tone_hz [expr {double($bin) * $rate / $count}]]
+}
+
+# HD2 and HD3 of the sampler alone: a 64-point coherent tone of bin 31 and the
+# given differential amplitude, held with noise off
+proc model::distortion_figures {image parameters amplitude} {
+    set inputs [linearity::tone 64 31 $amplitude 0.0]
+    set held [lmap pair [held $image $parameters $inputs 0] {lindex $pair 0}]
+    return [dict create model_hd2_dbc [spectrum::harmonic_dbc $held 2] model_hd3_dbc [spectrum::harmonic_dbc $held 3]]
 }
 
 # PARAMETER FILE
@@ -208,20 +228,21 @@ proc model::read_parameters {path} {
         dict set parameters offset $offset
     }
 
-    # droop_v is the change of a 0.95 V held difference between two reads 160 ns apart.
+    # droop_v is the loss of a 0.95 V held difference over 160 ns, positive when it
+    # falls towards zero, as is droop_rate.
     if {[dict exists $entries droop_v]} {
-        dict set parameters droop_rate [expr {-[lindex [dict get $entries droop_v] 0] / 0.95 / 160e-9}]
+        dict set parameters droop_rate [expr {[lindex [dict get $entries droop_v] 0] / 0.95 / 160e-9}]
     }
     return $parameters
 }
 
 # COMMAND LINE
-# tclsh tools/model.tcl PARAMETERS WORK [draws] [tone]
+# tclsh tools/model.tcl PARAMETERS WORK [draws] [tone] [distortion]
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv path work
     set runs [lrange $argv 2 end]
-    if {$work eq "" || [llength [lsearch -all -inline -not -regexp $runs {^(draws|tone)$}]]} {
-        puts stderr "usage: tclsh tools/model.tcl PARAMETERS WORK \[draws\] \[tone\]"
+    if {$work eq "" || [llength [lsearch -all -inline -not -regexp $runs {^(draws|tone|distortion)$}]]} {
+        puts stderr "usage: tclsh tools/model.tcl PARAMETERS WORK \[draws\] \[tone\] \[distortion\]"
         exit 2
     }
     if {![llength $runs]} { set runs {draws tone} }
@@ -234,6 +255,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         if {"tone" in $runs} {
             set figures [dict merge $figures [model::tone_figures $image $parameters 4096 5e6 2.42e6 0.5]]
+        }
+        if {"distortion" in $runs} {
+            set figures [dict merge $figures [model::distortion_figures $image $parameters 1.0]]
         }
     } message]} {
         puts stderr $message

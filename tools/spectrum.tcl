@@ -2,7 +2,7 @@ package require Tcl 8.6
 package require math::fourier
 
 namespace eval spectrum {
-    namespace export check bin_powers sfdr_db sndr_db
+    namespace export check bin_powers sfdr_db sndr_db harmonic_bin harmonic_dbc
 }
 
 # INPUT CHECKS
@@ -83,6 +83,42 @@ proc spectrum::sndr_db {samples} {
         error "spectrum: no noise or distortion, SNDR is unbounded"
     }
     return [expr {10.0 * log10([lindex $powers $signal] / $rest)}]
+}
+
+# HARMONICS
+# Bin of harmonic order of a tone in signal_bin, folded into bins 1 to count/2
+proc spectrum::harmonic_bin {count signal_bin order} {
+    foreach value [list $count $signal_bin $order] {
+        if {![string is integer -strict $value]} {
+            error "spectrum: '$value' is not an integer"
+        }
+    }
+    if {$order < 2} {
+        error "spectrum: harmonic order $order is below 2"
+    }
+    if {$signal_bin < 1 || $signal_bin >= $count / 2} {
+        error "spectrum: signal bin $signal_bin lies outside 1 to [expr {$count / 2 - 1}]"
+    }
+    set bin [expr {($order * $signal_bin) % $count}]
+    if {$bin > $count / 2} {
+        set bin [expr {$count - $bin}]
+    }
+    if {$bin == 0 || $bin == $signal_bin} {
+        error "spectrum: harmonic $order of bin $signal_bin folds onto [expr {$bin ? "the signal" : "DC"}]"
+    }
+    return $bin
+}
+
+# Power of a harmonic over that of the tone, in dBc
+proc spectrum::harmonic_dbc {samples order} {
+    set powers [bin_powers $samples]
+    set signal [signal_bin $powers]
+    set bin [harmonic_bin [llength $samples] [expr {$signal + 1}] $order]
+    set power [lindex $powers [expr {$bin - 1}]]
+    if {$power <= 0.0} {
+        error "spectrum: no power in bin $bin of harmonic $order"
+    }
+    return [expr {10.0 * log10($power / [lindex $powers $signal])}]
 }
 
 package provide spectrum 1.0

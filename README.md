@@ -106,6 +106,16 @@ runs take the logic from the stock OpenROAD flow's final netlist, clock tree
 and port buffers included, as stdcell transistors with the wire capacitance
 that the flow extracted.
 
+Each DC bench first finds two code edges (15 and 1009) by bisection on the
+samplers, DAC halves and comparator alone, and places its inputs at code
+centres. The fast set converts the centres of codes 128, 255, 256, 767, 768
+and 896, on both sides of the major carries, and the slow set 256 and 767.
+Its two ends are rounded outward about the converter's own mid-scale until
+they lie at least 1.90 V apart at the pins (95% of the 2.0 Vpp full scale),
+which takes codes 12 and 1011 at tt and ff_hot and 13 and 1010 at ss_cold. Each conversion is
+scored by its code's distance from the set's endpoint line plus 0.5 LSB, so
+a set read as aimed scores 0.5 LSB and one code off fails.
+
 ## Model
 
 `model/sar_adc_model.sv` stands in for the samplers, the DAC halves and the
@@ -119,20 +129,49 @@ sample. Mismatch draws perturb each group by the kit's cap_cmim statistic
 sample comes from a fixed seed.
 
 The `model` bench (`benches/model.tcl`) measures the parameters at the
-corner on transistors: two code edges for gain and offset, the settled group
-steps of the extracted array at reltol 1e-6 (the `dac_weights` deck), the
-comparator offset (the `comparator_offset` deck) and a .noise estimate of its
-input-referred noise, and the sampler's distortion and droop from a short
-tone run. `tools/model.tcl` then runs the model in Icarus with
-`rtl/sar_logic.sv` around it (`model/model_tb.sv`). It prints the DNL yield
-of 500 draws from transition levels with noise off, the systematic DNL of
-the measured steps, and the SNDR and SFDR of a 4096-point tone near 2.42 MHz
-at 5 MS/s, 0.5 dB below the model's full scale, with the full scale it used.
-The DNL of a draw is taken from its transition levels clamped down the SAR's
-decision tree (`tools/linearity.tcl`), because a level that falls outside
-the range left by the earlier decisions moves no input. The DC benches run
-the same model with noise and mismatch off, fitted to their own two edges,
-on their own inputs, and print `model_error_lsb`.
+corner on transistors, each by a block deck, and fits nothing to code
+edges:
+
+- the settled step of every group on the extracted array, in volts of
+  top-plate difference at reltol 1e-6 (the `dac_weights` deck); their sum
+  gives Cp/C;
+- the comparator offset, by a 16-step bisection (0.9 uV, the
+  `comparator_offset` deck), and a .noise estimate of its input-referred
+  noise;
+- the top-plate capacitance of one DAC half from an AC run, for kT/C;
+- the sampler's distortion and droop from the first 25 held samples of the
+  `sampler` bench's tone, which reach 100% and 99.5% of its peak.
+
+The distortion is a least-squares fit of the held samples to a constant and
+the first three harmonics, each in phase and in quadrature. The model's
+second and third order terms reproduce the fitted HD2 and HD3 in magnitude,
+with the sign of each harmonic's part in phase with the fundamental. The
+droop is passed on as the loss of a held +0.95 V over 160 ns, positive when
+the held difference falls. `tools/model.tcl` then runs the model in Icarus
+with `rtl/sar_logic.sv` around it (`model/model_tb.sv`). It prints the DNL
+yield of 500 draws from transition levels with noise off, the systematic
+DNL of the measured steps, the SNDR and SFDR of a 4096-point tone near
+2.42 MHz at 5 MS/s, 0.5 dB below the model's full scale, with the full
+scale it used, and the HD2 and HD3 of the model's sampler alone on a
+64-point tone beside the fitted ones (`distortion_agreement_db` is their
+HD3 difference). The DNL of a draw is taken from its transition levels
+clamped down the SAR's decision tree (`tools/linearity.tcl`), because a
+level that falls outside the range left by the earlier decisions moves no
+input.
+
+The DC benches run the same model on their own inputs, with noise and
+mismatch off and with parameters measured at their own corner beside the
+conversions: the group steps (`dac_weights` deck), the comparator offset
+(`comparator_offset` deck) and the held-charge loss over a slow conversion
+(`leakage` deck). Their two code edges place the inputs and nothing else,
+and `model_error_lsb` is the largest code difference over the set.
+`tests/test_agreement.tcl` takes the parameters and codes of a `dc_fast`
+run at tt (`tests/cases/agreement_fast_tt.txt`, written by
+`tools/agreement_case.tcl`): the model reads every code as the transistors
+did, and misses by 3 and 2 LSB with the C8 step 1% heavy and light and by
+13 LSB with Cp left out. ngspice draws mismatch in instance order, so in a
+mismatch sample the block decks would see other devices than the
+conversions, and the model is checked at the corners only.
 
 ## Logic bench and flow
 
@@ -142,7 +181,14 @@ checks every code against the model's own decisions in both modes, SLOW
 changes at every divider phase and in the middle of conversions, resets in
 the middle of conversions, inputs beyond full scale, the width of VALID and
 the comparator clock while tracking, and counts unknown outputs during and
-after each reset. Its inputs are in `tests/cases/`.
+after each reset. Two timings are held to the CLK edge. A conversion that
+starts at the third CLK rise after a SLOW change or later runs at the new
+pace, and one that starts at the first or second rise at the old pace, and
+the bench starts conversions at each of those rises in both directions.
+VALID rises exactly one CLK period after the tenth comparator pulse, and
+DOUT changes only between that pulse and the VALID rise. The planted faults
+`logic_slow_unsynchronised` and `logic_valid_late` break one each. Its
+inputs are in `tests/cases/`.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow as part
 of the build (`make flow`), with CORNERS = slow fast, a 5% derate and
@@ -150,9 +196,10 @@ of the build (`make flow`), with CORNERS = slow fast, a 5% derate and
 the rising CLK edge and requires every DAC request, TRACK and the comparator
 clock to reach its pin within 1.5 ns of the edge that launches it. The
 `flow` bench prints the route violations and the setup and hold slack of
-each corner from that run. `synth/final_spice.tcl` writes the final netlist
+each corner from that run. `synth/stdcell_spice.tcl` writes the final netlist
 as stdcell transistors with one capacitor for each net's extracted wire
-capacitance, for the power runs.
+capacitance, for the power runs. The same script, run by tclsh, writes
+Yosys's netlist as stdcell transistors.
 
 ## Ports
 
