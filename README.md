@@ -251,31 +251,35 @@ have nothing to judge (`make rules`, 2026-12-24).
 
 | bench | circuit | prints | CPU at tt |
 |---|---|---|---|
-| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V and at the corner supply | 7 s |
-| `comparator_offset` | the same, bisection on the input | `offset_mv`, 30 mismatch samples at tt and ss_cold | about 10 s a sample |
-| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `droop_mv`, `device_max_v` | 3 min |
-| `dac_settling` | both DAC halves, each behind its sampler, C8 step | `dac_c8_settle_ns`, `dac_reset_settle_ns` | 34 s |
-| `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 2 min |
-| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 1 min a sample, 8 samples at ff_hot |
-| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp` | about 4.5 min: 265 s of block runs and model runs, each timed alone |
-| `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 3 s |
-| `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | under 1 s (the flow run itself about 100 s) |
-| `dc_fast_stdcell` | block run for two code edges, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 50 min |
-| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511 | `power_uw` and its split by supply | 24 min |
-| `dc_fast` | block run, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 25 min |
-| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 27 min |
+| `comparator` | comparator through the top-plate capacitance, logic load | `decision_ns` at 1.08 V and at the corner supply | 6 s a run |
+| `comparator_offset` | the same, bisection on the input | `offset_mv`, 30 mismatch samples at tt and ss_cold | 25 s a sample |
+| `sampler` | both samplers into the DAC halves at VCM | `sfdr_db`, `hd2_dbc`, `hd3_dbc`, `droop_mv`, `device_max_v` | 160 s |
+| `dac_settling` | both DAC halves, each behind its sampler: C8 step, C7 step one cycle later, reset | `dac_c8_settle_ns`, `dac_c7_settle_ns`, `dac_reset_settle_ns` | 66 s |
+| `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 83 s |
+| `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 50 s a sample at ff_hot, 8 samples |
+| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp`, HD2 and HD3 of the fit and of the model, `distortion_agreement_db` | 207 s a run, two runs at tt |
+| `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 2 s |
+| `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | 1 s (the flow run itself about 100 s) |
+| `dc_fast_stdcell` | block runs for two code edges and the model's parameters, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 58 min |
+| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511, no model | `power_uw` and its split by supply | 20 min |
+| `dc_fast` | block runs, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 14.6 min |
+| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 16.0 min |
 
-The CPU column is the user time of one `signoff sim` of the bench at tt,
-summed over the parallel ngspice runs of the DC benches, measured while
-other simulations shared the 8 cores (the leakage bench at ff_hot, its only
-corner). In conversion decks like those of the DC benches, run alone at
-tt, the co-simulated logic cut three fast conversions from 923 s to 270 s
-of CPU and one slow conversion from 982 s to 248 s, with the same codes and
-every logic edge in the same CLK half-cycle. The co-simulated
-decks use KLU, which gave the same codes and edges as the default solver.
-Each bench's `minutes` in `signoff/adc.toml` is about its measured wall
-time in a loaded run, and `patience = 2` doubles it, so a time-out means a
-run that hangs.
+The CPU column is the user time of one `signoff sim` of the bench at tt
+(the leakage bench at ff_hot, its only corner), summed over the parallel
+ngspice runs of the command benches, each run alone on the 8 cores
+(2026-12-25). The co-simulated conversion decks use KLU at reltol 5e-4,
+which kept every code and moved the top-plate difference at each decision
+by less than 15 uV against reltol 1e-4, on a third fewer Newton
+iterations. A deck that stops with "timestep too small" at 5e-4 is run
+again at 1e-4, and the bench says so. The stdcell decks use KLU at
+reltol 1e-4, which gave the same codes, edges and power as the default
+solver (see the design failures). The co-simulated decks start at the
+lowest priority (nice 19), so that the stdcell runs, the longest single
+processes, keep their cores while everything else shares the rest. Each
+bench's `minutes` in `signoff/adc.toml` is about its measured wall time in
+a loaded run, and `patience = 2` doubles it, so a time-out means a run that
+hangs.
 
 `.ci/run` on a clean clone took 81.1 min of wall time on 8 cores
 (4,868 s, 2026-12-24, the run behind the results table), far above the
