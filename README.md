@@ -33,16 +33,16 @@ The datasheet for users of the macro, with its plots, is `doc/datasheet.rst`.
 <!-- results begin -->
 | row | limit | figures by corner | from |
 |---|---|---|---|
+| power_slow | <= 60.0 uW | 58.09 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
+| power_fast | <= 250.0 uW | 184.76 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
 | conversion_typical | <= 1.0 LSB | 0.5 LSB at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
 | dc_linearity_fast | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | dc_linearity_slow | <= 1.0 LSB | 0.5 LSB at tt, 0.5 LSB at ss_cold, 0.5 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | comparator_decision | <= 5.0 ns | 0.61772 ns at tt vdd=1.08, 0.7855 ns at ss_cold vdd=1.08, 0.45918 ns at ff_hot vdd=1.08 | schematic |
 | sampler_sfdr | >= 66.0 dB | 81.45 dB at tt, 75.75 dB at ss_cold, 82.66 dB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| power_fast | <= 250.0 uW | 187.36 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
-| power_slow | <= 60.0 uW | 58.09 uW at tt | transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance |
 | model_dnl_yield | >= 99.0 % | 100 % at tt vdd=1.08, 100 % at ss_cold vdd=1.08, 100 % at ff_hot vdd=1.08 | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
-| model_sndr | >= 55.0 dB | 59.9978 dB at tt, 60.2294 dB at ss_cold, 59.5305 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
-| model_sfdr | >= 70.0 (stretch) dB | 79.7194 dB at tt, 70.0007 dB at ss_cold, 83.5076 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| model_sndr | >= 55.0 dB | 60.058 dB at tt, 60.4462 dB at ss_cold, 59.2867 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| model_sfdr | >= 70.0 (stretch) dB | 81.0065 dB at tt, 75.4523 dB at ss_cold, 82.2538 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
 | model_agreement_fast | <= 1.0 LSB | 0 LSB at tt, 0 LSB at ss_cold, 0 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | model_agreement_slow | <= 1.0 LSB | 0 LSB at tt, 0 LSB at ss_cold, 0 LSB at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
 | logic_bench | <= 0  | 0  at tt | RTL and gate netlist |
@@ -52,19 +52,21 @@ The datasheet for users of the macro, with its plots, is `doc/datasheet.rst`.
 | flow_hold_slow | >= 0.0 ns | 0.2944 ns at tt | routed layout of the logic |
 | flow_setup_fast | >= 0.0 ns | 0.8931 ns at tt | routed layout of the logic |
 | flow_hold_fast | >= 0.0 ns | 0.124 ns at tt | routed layout of the logic |
-| comparator_decision_supply | <= 5.0 ns | 0.48418 ns at tt, 0.7855 ns at ss_cold, 0.33245 ns at ff_hot | schematic |
-| comparator_offset_spread |  (stretch) mV | 8.35068 mV at tt, sigma of 30 samples, 7.4509 mV at ss_cold, sigma of 30 samples | schematic |
-| sampler_device_voltage | <= 1.65 V | 1.4829 V at tt, 1.5375 V at ss_cold, 1.4458 V at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| sampler_sfdr_mismatch | >= 66.0 dB | 81.21 dB at tt sample 1, 81.38 dB at tt sample 2, 81.24 dB at tt sample 3, 81.34 dB at tt sample 4, 81.58 dB at tt sample 5 | transistors: cdac_side extracted, sampler and decoupling schematic |
 | dc_linearity_fast_mismatch | <= 1.0 LSB | 0.5 LSB at tt sample 1, 0.5 LSB at tt sample 2, 0.5 LSB at tt sample 3 | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
-| top_plate_parasitic | <= 3.0 % | 2.597 % at tt, 2.403 % at ss_cold, 2.679 % at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
-| dac_c8_settling | <= 6.8 ns | 4.0295 ns at tt, 4.6854 ns at ss_cold, 3.5751 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| dac_systematic_dnl | <= 0.2 LSB | 0.0294 LSB at tt, 0.0266 LSB at ss_cold, 0.031 LSB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
-| dac_reset_settling | <= 25.0 ns | 4.9435 ns at tt, 7.9051 ns at ss_cold, 4.5268 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| sampler_sfdr_mismatch | >= 66.0 dB | 81.21 dB at tt sample 1, 81.38 dB at tt sample 2, 81.24 dB at tt sample 3, 81.34 dB at tt sample 4, 81.58 dB at tt sample 5 | transistors: cdac_side extracted, sampler and decoupling schematic |
 | held_leakage | <= 1.0 mV | 0.187816 mV at ff_hot sample 1, 0.231828 mV at ff_hot sample 2, 0.0707985 mV at ff_hot sample 3, 0.362396 mV at ff_hot sample 4, 0.339391 mV at ff_hot sample 5, 0.307459 mV at ff_hot sample 6, 0.618699 mV at ff_hot sample 7, 0.00693279 mV at ff_hot sample 8 | transistors: cdac_side extracted, sampler and decoupling schematic |
+| top_plate_parasitic | <= 3.0 % | 2.597 % at tt, 2.403 % at ss_cold, 2.679 % at ff_hot | transistors: cdac_side extracted, other blocks schematic, logic co-simulated |
+| comparator_decision_supply | <= 5.0 ns | 0.48418 ns at tt, 0.7855 ns at ss_cold, 0.33245 ns at ff_hot | schematic |
+| sampler_device_voltage | <= 1.65 V | 1.4829 V at tt, 1.5375 V at ss_cold, 1.4458 V at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| distortion_agreement_db | <= 1.0 dB | 0 dB at tt, 0 dB at ss_cold, 0 dB at ff_hot | model, from block runs on transistors: cdac_side extracted, other blocks schematic |
+| dac_c8_settling | <= 6.8 ns | 4.0295 ns at tt, 4.6854 ns at ss_cold, 3.5751 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| c7_settling | <= 6.8 ns | 3.3822 ns at tt, 3.8873 ns at ss_cold, 2.9811 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dac_reset_settling | <= 25.0 ns | 4.9435 ns at tt, 7.9051 ns at ss_cold, 4.5268 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| dac_systematic_dnl | <= 0.2 LSB | 0.0294 LSB at tt, 0.0266 LSB at ss_cold, 0.031 LSB at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
+| comparator_offset_spread |  (stretch) mV | 8.35068 mV at tt, sigma of 30 samples, 7.4509 mV at ss_cold, sigma of 30 samples | schematic |
 | c8_settling | <= 6.8 ns | 4.0283 ns at tt, 4.6858 ns at ss_cold, 3.5748 ns at ff_hot | transistors: cdac_side extracted, sampler and decoupling schematic |
 
-Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml and signoff/cdac.toml in CI on a clean clone, 2026-12-24 (adc: SIGNOFF PASS, cdac: SIGNOFF PASS).
+Generated by tools/results_table.tcl from the figures of signoff run signoff/adc.toml and signoff/cdac.toml in CI on a clean clone of 4f67332, 2026-12-25 (adc: SIGNOFF PASS, cdac: SIGNOFF PASS).
 <!-- results end -->
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row still open
@@ -112,9 +114,10 @@ centres. The fast set converts the centres of codes 128, 255, 256, 767, 768
 and 896, on both sides of the major carries, and the slow set 256 and 767.
 Its two ends are rounded outward about the converter's own mid-scale until
 they lie at least 1.90 V apart at the pins (95% of the 2.0 Vpp full scale),
-which takes codes 12 and 1011 at tt and ff_hot and 13 and 1010 at ss_cold. Each conversion is
-scored by its code's distance from the set's endpoint line plus 0.5 LSB, so
-a set read as aimed scores 0.5 LSB and one code off fails.
+which takes codes 12 and 1011 at tt and ff_hot and 13 and 1010 at ss_cold.
+Each conversion is scored by its code's distance from the set's endpoint
+line plus 0.5 LSB, so a set read as aimed scores 0.5 LSB and one code off
+fails.
 
 ## Model
 
@@ -281,15 +284,18 @@ bench's `minutes` in `signoff/adc.toml` is about its measured wall time in
 a loaded run, and `patience = 2` doubles it, so a time-out means a run that
 hangs.
 
-`.ci/run` on a clean clone took 81.1 min of wall time on 8 cores
-(4,868 s, 2026-12-24, the run behind the results table), far above the
-30 minute aim; its `signoff/adc.toml` spec check alone took 4,347 s. What
-holds it up is the whole converter: the two stdcell runs at tt, one
-ngspice process each of about 24 CPU minutes that cannot be split and that
-took 45 and 54 minutes of wall time in that run, behind the
-co-simulated fast and slow sets at three corners with the three mismatch
-samples of the fast set, about 25 CPU minutes each. Around them run the
-`model` bench at six corner and supply points (about 4.5 CPU minutes
-each), the flow (about 100 s of CPU), the `logic` and `flow` benches
-(seconds) and the reruns of the planted faults (312 s). The
-`signoff/cdac.toml` run takes about one minute.
+`.ci/run` on a clean clone took 51.8 min of wall time on 8 cores
+(3,111 s, 2026-12-25, the run behind the results table) and 355 minutes of
+CPU time, user and system, over the whole run. The `signoff/adc.toml` spec
+check took 2,629 s, its five planted faults 314 s and `signoff/cdac.toml`
+about 1.5 min, and the build, the tests and the rule script the rest. The
+spec check keeps all 8 cores busy until its last few minutes, so its time
+is about its CPU time over eight, and the DC sets on transistors are most
+of it: the two stdcell sets at tt (about 78 CPU minutes alone), the
+co-simulated fast and slow sets at three corners (about 92) and the three
+mismatch samples of the fast set (about 35). In that run the stdcell sets
+started first and kept their cores (21 minutes of wall time for the 1 MS/s
+power run, 18 alone), the co-simulated corner sets took 30 to 32 minutes
+at the lowest priority, and the mismatch samples, which start only when
+those free their places, ended the spec check at 43.8 minutes. That is
+within the 60 minute target but still above the 30 minute aim.
