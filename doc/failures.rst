@@ -290,11 +290,15 @@ A looser tolerance stopped a stdcell conversion
 -----------------------------------------------
 
 To cut CPU time the conversion decks were tried at reltol 1e-3. On the
-co-simulated decks it halved the time points (49971 against 25951 Newton
-iterations for two fast conversions at tt, 56466 against 31739 for one slow
-conversion at ff_hot) and moved the top-plate difference at every decision
-by less than 15 uV, with the same codes, so those decks run at 1e-3. A
-stdcell deck of the fast set at tt stopped at 175 ns with "timestep too
-small" on the gate of the P sampler, so the stdcell decks stay at 1e-4.
-The stdcell power run at 1 MS/s finished at 1e-3 but read 57.79 uW against
-58.09 uW.
+co-simulated decks it halved the Newton iterations (25951 against 49971
+for two fast conversions at tt, 31739 against 56466 for one slow conversion
+at ff_hot) and moved the top-plate difference at every decision by less
+than 15 uV, with the same codes. At ss_cold, though, the first deck of the
+fast set stopped at 5 ns with "timestep too small" in the delay search
+(``make delay-search``, 2026-12-25). At reltol 5e-4 the same deck finished
+on 31879 iterations against 49883 at 1e-4, with the top-plate difference
+within 8 uV, so the co-simulated decks run at 5e-4, and a deck that still
+stops is run again at 1e-4. A stdcell deck of the fast set at tt stopped at
+175 ns at 1e-3, on the gate of the P sampler, so the stdcell decks stay at
+1e-4. The stdcell power run at 1 MS/s finished at 1e-3 but read 57.79 uW
+against 58.09 uW.
