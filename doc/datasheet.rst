@@ -136,8 +136,8 @@ with T the integration time from the clock edge to the point where the
 integration nodes reach VDD/2 (``benches/model.tcl``). The kT/C noise of
 the sampling capacitance is added in the model, from the top-plate
 capacitance of one DAC half measured by an AC run at each corner: 1.747 pF
-at tt, 1.901 pF at ss_cold and 1.592 pF at ff_hot. The SNDR rows include
-both.
+at tt, 1.901 pF at ss_cold and 1.592 pF at ff_hot (``model`` bench in the
+clean-clone CI run of 2026-12-25). The SNDR rows include both.
 
 Distortion
 ----------

@@ -289,8 +289,9 @@ for "Error" or "ERROR" as a word of its own.
 A looser tolerance stopped a stdcell conversion
 -----------------------------------------------
 
-To cut CPU time the conversion decks were tried at reltol 1e-3. On the
-co-simulated decks it halved the Newton iterations (25951 against 49971
+To cut CPU time the conversion decks were tried at reltol 1e-3, each deck
+rerun by hand with ngspice from a ``signoff sim`` run folder (2026-12-25). On
+the co-simulated decks it halved the Newton iterations (25951 against 49971
 for two fast conversions at tt, 31739 against 56466 for one slow conversion
 at ff_hot) and moved the top-plate difference at every decision by less
 than 15 uV, with the same codes. At ss_cold, though, the first deck of the

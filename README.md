@@ -172,7 +172,7 @@ and `model_error_lsb` is the largest code difference over the set.
 run at tt (`tests/cases/agreement_fast_tt.txt`, written by
 `tools/agreement_case.tcl`): the model reads every code as the transistors
 did, and misses by 3 and 2 LSB with the C8 step 1% heavy and light and by
-13 LSB with Cp left out. ngspice draws mismatch in instance order, so in a
+13 LSB with Cp left out (`make test`, 2026-12-25). ngspice draws mismatch in instance order, so in a
 mismatch sample the block decks would see other devices than the
 conversions, and the model is checked at the corners only.
 
@@ -298,4 +298,6 @@ started first and kept their cores (21 minutes of wall time for the 1 MS/s
 power run, 18 alone), the co-simulated corner sets took 30 to 32 minutes
 at the lowest priority, and the mismatch samples, which start only when
 those free their places, ended the spec check at 43.8 minutes. That is
-within the 60 minute target but still above the 30 minute aim.
+within the 60 minute target but still above the 30 minute aim. A second
+clean-clone run of the same code with these documents (2026-12-25) took
+53.0 min and printed the same figures in every row.
