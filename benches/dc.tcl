@@ -147,6 +147,8 @@ vreset reset_src 0 pwl(0 0 ${release_ns}n 0 [expr {$release_ns + 0.5}]n {vdd})
 rreset reset_src reset_n 50
 vslow slow_src 0 [expr {$slow ? "{vdd}" : 0}]
 rslow slow_src slow 50
+vpd pd_src 0 0
+rpd pd_src pd 50
 "
     # input steps just before each tracking phase
     set points_p "0 [expr {$vcm + [lindex $inputs 0] / 2}]"
@@ -163,8 +165,15 @@ vinn inn_src 0 pwl($points_n)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-xadc vdd 0 vref vcm inp inn clock reset_n slow
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid sar_adc
+* The macro's VDD pin is fed by one source for each block, so that each block's
+* power is read. The bench's own loads hang on vdd.
+vsupply_sample vdd_sample 0 pwl(0 0 2n {vdd})
+vsupply_dac_p vdd_dac_p 0 pwl(0 0 2n {vdd})
+vsupply_dac_n vdd_dac_n 0 pwl(0 0 2n {vdd})
+vsupply_comparator vdd_comparator 0 pwl(0 0 2n {vdd})
+vsupply_logic vdd_logic 0 pwl(0 0 2n {vdd})
+xadc vdd_sample vdd_dac_p vdd_dac_n vdd_comparator vdd_logic 0 vref vcm inp inn clock reset_n slow pd
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid sar_adc_core
 "
     foreach pin {dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid} {
         append text "xload_$pin ${pin}_load $pin vdd 0 sg13g2_inv_1\n"
@@ -173,7 +182,8 @@ xadc vdd 0 vref vcm inp inn clock reset_n slow
     set stop [expr {$first_track_ns + $count * $period_ns + 10.0}]
     append text "
 .tran 0.5n ${stop}n uic
-.save v(vdd) i(vvdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)
+.save v(vdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(valid) v(xadc.track)
++ i(vsupply_sample) i(vsupply_dac_p) i(vsupply_dac_n) i(vsupply_comparator) i(vsupply_logic)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 $delay_setting
@@ -186,10 +196,14 @@ run
             append text "meas tran bit_${k}_$bit find v(dout$bit) when v(valid)=[expr {$vdd / 2}] rise=$k td=[expr {$first_track_ns - 8.0}]n\n"
         }
     }
-    append text "let vdd_current = -i(vvdd)
-let vref_current = (v(vref_src) - v(vref)) / 50
+    append text "let vref_current = (v(vref_src) - v(vref)) / 50
 let vcm_current = (v(vcm_src) - v(vcm)) / 50
-wrdata $power_file v(vdd) vdd_current v(vref) vref_current v(vcm) vcm_current
+let sample_current = -i(vsupply_sample)
+let dac_p_current = -i(vsupply_dac_p)
+let dac_n_current = -i(vsupply_dac_n)
+let comparator_current = -i(vsupply_comparator)
+let logic_current = -i(vsupply_logic)
+wrdata $power_file v(vref) vref_current v(vcm) vcm_current v(vdd) sample_current v(vdd) dac_p_current v(vdd) dac_n_current v(vdd) comparator_current v(vdd) logic_current
 .endc
 .end
 "
@@ -235,6 +249,7 @@ if {[llength $failed]} {
 }
 
 # CODES, LINEARITY AND POWER
+set power_blocks {sample dac_p dac_n comparator logic}
 set measured {}
 set powers {}
 set run 0
@@ -265,16 +280,20 @@ foreach deck $decks {
         }
     }
 
-    set columns [power::read_wrdata [file join $directory [file rootname $deck].power.txt] 6]
+    # The VDD pin's power is the sum of its blocks.
+    set columns [power::read_wrdata [file join $directory [file rootname $deck].power.txt] 14]
     set times [lindex $columns 0]
     set from [expr {$track(1) * 1e-9}]
     set to [expr {($track(1) + $count * $period_ns) * 1e-9}]
+    set pin 0.0
     set total 0.0
-    foreach volts {1 5 9} amps {3 7 11} supply {vdd vref vcm} {
+    foreach volts {1 5 9 13 17 21 25} amps {3 7 11 15 19 23 27} supply [concat {vref vcm} $power_blocks] {
         set part [power::average $times [lindex $columns $volts] [lindex $columns $amps] $from $to]
         lappend supply_powers($supply) $part
+        if {$supply in $power_blocks} { set pin [expr {$pin + $part}] }
         set total [expr {$total + $part}]
     }
+    lappend supply_powers(vdd) $pin
     lappend powers $total
     incr run
 }
@@ -326,7 +345,7 @@ if {$check_model} {
 if {$logic eq "stdcell"} {
     set mean_power 0.0
     foreach p $powers { set mean_power [expr {$mean_power + $p / [llength $powers]}] }
-    foreach supply {vdd vref vcm} {
+    foreach supply [concat {vdd vref vcm} $power_blocks] {
         set mean 0.0
         foreach p $supply_powers($supply) { set mean [expr {$mean + $p / [llength $powers]}] }
         puts [format "power_%s_uw = %.2f" $supply [expr {$mean * 1e6}]]
