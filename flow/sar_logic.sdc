@@ -8,10 +8,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# The macro's own input buffers drive clk, rst_n and slow. The comparator's
+# The macro's own input buffers drive clk, rst_n, slow and pd. The comparator's
 # output latch is a pair of cross-coupled NAND2 gates with 1 um devices.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n slow}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n slow pd}]
 set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y [get_ports cmp_p]
 
 # The macro's wire estimates plus the gates behind each pin: two DAC request
@@ -52,5 +52,6 @@ set_output_delay -min 0.0 -clock clk $user_outputs
 # ASYNCHRONOUS INPUTS
 # rst_n only clears the release pipe, which retimes its rising edge.
 set_false_path -from [get_ports rst_n]
-# slow enters through a two-flop synchroniser.
+# slow and pd enter through two-flop synchronisers.
 set_false_path -from [get_ports slow]
+set_false_path -from [get_ports pd]

@@ -7,6 +7,7 @@ module model_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       slow = 1'b0;
+  logic       pd = 1'b0;
   logic       cmp_p;
   logic       track;
   logic       cmp_clk;

@@ -3,6 +3,7 @@ module sar_logic (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       slow,
+  input  logic       pd,
   input  logic       cmp_p,
   output logic       track,
   output logic       cmp_clk,
@@ -26,6 +27,10 @@ module sar_logic (
   logic       tick;
   logic [1:0] slow_sync;
   logic       slow_mode;
+  logic [1:0] pd_sync;
+  logic       halt;
+  logic       free_gate;
+  logic       fclk;
   logic       run_gate;
   logic       gclk;
   logic       gclk_n;
@@ -38,15 +43,30 @@ module sar_logic (
 
   // RESET RELEASE
   // The release pipe runs on the gated clock, which is not stopped in reset
-  // because slow_mode clears and opens the gate.
+  // because slow_mode clears and halt waits for the release.
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign rst_sync_n = reset_pipe[1];
 
+  // POWER-DOWN
+  // PD passes two flops on the ungated CLK, which keep running in PD so that
+  // they see it fall. The sequencer takes it only where a conversion ends.
+  always_ff @(posedge clk)
+    pd_sync <= {pd_sync[0], pd};
+
+  // Both gates stop once the sequencer rests in IDLE with PD taken and VALID
+  // is low again. They stay open in reset, where the release pipe needs them.
+  assign halt = pd_sync[1] && rst_sync_n && (state == IDLE) && !valid;
+
   // FREE-RUNNING CLOCK DOMAIN
-  always_ff @(posedge clk or negedge rst_sync_n)
+  // The divider and VALID run on CLK except in PD.
+  assign free_gate = !halt;
+
+  sg13g2_lgcp_1 u_free_gate (.GCLK(fclk), .CLK(clk), .GATE(free_gate));
+
+  always_ff @(posedge fclk or negedge rst_sync_n)
     if (!rst_sync_n)          divider <= '0;
     else if (divider == 3'd4) divider <= '0;
     else                      divider <= divider + 3'd1;
@@ -58,12 +78,12 @@ module sar_logic (
 
   // A slow-mode pulse of the gated clock starts at the edge that takes the
   // divider from 4 to 0, so divider == 0 marks the CLK cycle right after it.
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge fclk or negedge rst_sync_n)
     if (!rst_sync_n) valid <= 1'b0;
     else             valid <= (state == cycle(11)) && (!slow_mode || divider == 3'd0);
 
   // LOGIC CLOCK GATE
-  assign run_gate = !slow_mode || tick;
+  assign run_gate = (!slow_mode || tick) && !halt;
 
   sg13g2_lgcp_1 u_run_gate (.GCLK(gclk), .CLK(clk), .GATE(run_gate));
 
@@ -72,21 +92,24 @@ module sar_logic (
   sg13g2_inv_2 u_gclk_inv (.Y(gclk_n), .A(gclk));
 
   // SEQUENCER
+  // With PD taken the sequencer rests in IDLE instead of starting cycle 0.
   always_ff @(posedge gclk or negedge rst_sync_n)
-    if (!rst_sync_n)             state <= IDLE;
-    else if (state == cycle(11)) state <= cycle(0);
-    else                         state <= state + 4'd1;
+    if (!rst_sync_n)                               state <= IDLE;
+    else if (state == IDLE || state == cycle(11)) state <= pd_sync[1] ? IDLE : cycle(0);
+    else                                           state <= state + 4'd1;
 
+  // slow_mode clears in PD as in reset, so the run gate opens at the first
+  // edge after PD falls and the sequencer starts as after a reset release.
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n)                               slow_mode <= 1'b0;
-    else if (state == IDLE || state == cycle(11)) slow_mode <= slow_sync[1];
+    else if (state == IDLE || state == cycle(11)) slow_mode <= slow_sync[1] && !pd_sync[1];
 
   // SAMPLING SWITCH
   // Track rises with cycle 0 and falls on the falling edge of cycle 1. The two
   // flops change on opposite edges, so the AND cannot glitch.
   always_ff @(posedge gclk or negedge rst_sync_n)
     if (!rst_sync_n) track_rise <= 1'b0;
-    else             track_rise <= (state == IDLE || state == cycle(11) || state == cycle(0));
+    else             track_rise <= ((state == IDLE || state == cycle(11)) && !pd_sync[1]) || state == cycle(0);
 
   always_ff @(posedge gclk_n or negedge rst_sync_n)
     if (!rst_sync_n) track_hold <= 1'b0;

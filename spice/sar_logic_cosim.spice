@@ -1,6 +1,6 @@
 * sar_logic gate netlist co-simulated in Icarus
 
-.subckt sar_logic clk rst_n slow cmp_p track cmp_clk
+.subckt sar_logic clk rst_n slow pd cmp_p track cmp_clk
 + dac_up_8 dac_up_7 dac_up_6 dac_up_5 dac_up_4 dac_up_3 dac_up_2 dac_up_1 dac_up_0
 + dac_dn_8 dac_dn_7 dac_dn_6 dac_dn_5 dac_dn_4 dac_dn_3 dac_dn_2 dac_dn_1 dac_dn_0
 + dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 valid VDD VSS
@@ -11,18 +11,19 @@
 xbuffer_clk clk_in clk VDD VSS sg13g2_buf_2
 xbuffer_rst_n rst_n_in rst_n VDD VSS sg13g2_buf_1
 xbuffer_slow slow_in slow VDD VSS sg13g2_buf_1
+xbuffer_pd pd_in pd VDD VSS sg13g2_buf_1
 xwire_clk_in clk_in VSS cparasitic c=15f
 
 * INPUT BRIDGES
 * Thresholds at half the supply. Every bridge delay is set, because the 1 ns
 * default would shift each logic edge against CLK.
-ainputs [clk_in rst_n_in slow_in cmp_p]
-+ [clk_digital rst_n_digital slow_digital cmp_p_digital] input_bridge
+ainputs [clk_in rst_n_in slow_in pd_in cmp_p]
++ [clk_digital rst_n_digital slow_digital pd_digital cmp_p_digital] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * LOGIC
 * The image is found from the directory that ngspice runs in, the project root.
-alogic [clk_digital rst_n_digital slow_digital cmp_p_digital]
+alogic [clk_digital rst_n_digital slow_digital pd_digital cmp_p_digital]
 + [track_logic cmp_clk_logic
 + dac_up_8_logic dac_up_7_logic dac_up_6_logic dac_up_5_logic dac_up_4_logic dac_up_3_logic dac_up_2_logic dac_up_1_logic dac_up_0_logic
 + dac_dn_8_logic dac_dn_7_logic dac_dn_6_logic dac_dn_5_logic dac_dn_4_logic dac_dn_3_logic dac_dn_2_logic dac_dn_1_logic dac_dn_0_logic

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sar_logic_cosim (
-  input  wire [3:0]  inputs,   // clk rst_n slow cmp_p
+  input  wire [4:0]  inputs,   // clk rst_n slow pd cmp_p
   output wire [30:0] outputs   // track cmp_clk dac_up[8:0] dac_dn[8:0] dout[9:0] valid
 );
 
@@ -10,9 +10,10 @@ module sar_logic_cosim (
   // d_cosim cut the analog step back to it, and when the shortened step is rejected
   // in turn, the SPICE time falls behind Icarus. The delays are placed in XSPICE.
   sar_logic u_logic (
-    .clk(inputs[3]),
-    .rst_n(inputs[2]),
-    .slow(inputs[1]),
+    .clk(inputs[4]),
+    .rst_n(inputs[3]),
+    .slow(inputs[2]),
+    .pd(inputs[1]),
     .cmp_p(inputs[0]),
     .track(outputs[30]),
     .cmp_clk(outputs[29]),

@@ -3,7 +3,7 @@
 
 set stdcell_spice $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-set top_ports {clk rst_n slow cmp_p track cmp_clk}
+set top_ports {clk rst_n slow pd cmp_p track cmp_clk}
 foreach bus {dac_up dac_dn} {
     for {set bit 8} {$bit >= 0} {incr bit -1} { lappend top_ports ${bus}_$bit }
 }

@@ -20,7 +20,7 @@ step moves a single unit on one side only, which gives 10 bits from 256 units.
                             │      │                   │
  VINN ──[bootstrap_switch]──┴── top_n ──[cdac_side N]  │
                                                        │
- CLK, RST_N, SLOW ──────────────[sar_logic]◄───────────┘
+ CLK, RST_N, SLOW, PD ──────────[sar_logic]◄───────────┘
                                   │  track, cmp_clk, up[8:0], dn[8:0]
                                   └─► DOUT[9:0], VALID
  VREF, VCM ──[ref_decap]
@@ -189,9 +189,21 @@ starts at the third CLK rise after a SLOW change or later runs at the new
 pace, and one that starts at the first or second rise at the old pace, and
 the bench starts conversions at each of those rises in both directions.
 VALID rises exactly one CLK period after the tenth comparator pulse, and
-DOUT changes only between that pulse and the VALID rise. The planted faults
-`logic_slow_unsynchronised` and `logic_valid_late` break one each. Its
-inputs are in `tests/cases/`.
+DOUT changes only between that pulse and the VALID rise. PD rises at every
+CLK cycle of a fast conversion and of a slow one after a slow one, so at
+every cycle and divider phase, in pulses too short to be taken, and around
+resets, with SLOW changed while the logic rests. The bench works out from the
+pins where the logic must rest: PD counts from the third CLK rise after it
+changes and is taken at the rise that ends a conversion. From there it
+checks that the
+conversion before PD had its VALID, that TRACK, VALID, the comparator clock
+and every DAC request stay low, that DOUT holds, that the run gate and the
+gate of the divider and VALID pass no edge after the one that clears VALID,
+that the logic starts again at the third CLK rise after PD falls, and that
+the first VALID after PD carries a sample held after PD fell. The first slow
+conversions after PD must meet all five divider phases. The planted faults
+`logic_slow_unsynchronised`, `logic_valid_late` and `logic_pd_gate_early`
+break one each. Its inputs are in `tests/cases/`.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow as part
 of the build (`make flow`), with CORNERS = slow fast, a 5% derate and
@@ -215,6 +227,7 @@ Yosys's netlist as stdcell transistors.
 | CLK | in | 60 MHz |
 | RST_N | in | asynchronous reset, released synchronously |
 | SLOW | in | 0 for 5 MS/s, 1 for 1 MS/s, taken at a conversion boundary |
+| PD | in | 1 for power-down, taken at a conversion boundary: the conversion in flight ends with its VALID, then TRACK, VALID, the comparator clock and every DAC request stay low and DOUT holds; after PD falls the logic starts as after a reset release |
 | DOUT[9:0] | out | offset binary, 512 at 0 V differential |
 | VALID | out | one CLK cycle high when DOUT is new |
 
@@ -261,7 +274,7 @@ have nothing to judge (`make rules`, 2026-12-24).
 | `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 83 s |
 | `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 50 s a sample at ff_hot, 8 samples |
 | `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp`, HD2 and HD3 of the fit and of the model, `distortion_agreement_db` | 207 s a run, two runs at tt |
-| `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 2 s |
+| `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 4 s |
 | `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | 1 s (the flow run itself about 100 s) |
 | `dc_fast_stdcell` | block runs for two code edges and the model's parameters, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 58 min |
 | `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511, no model | `power_uw` and its split by supply | 20 min |
