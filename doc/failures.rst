@@ -248,6 +248,33 @@ of them on the free-running branch. A fourth attempt left them out
 
 This one is kept, and ``power_slow`` is met with 1.9 uW to spare.
 
+Clock power cuts over the DAC-request budget
+--------------------------------------------
+
+With PD in place the flow closed setup with 0.037 ns to spare at the slow
+corner. Three cuts of clock power were tried on top of it, each measured by
+``make flow`` and the ``flow`` bench or by the ``logic`` bench (2026-12-25):
+
+- the falling-edge flops' shared inverter ``u_gclk_inv`` held whole through
+  the stock ``repair_clock_inverters`` (``set_dont_touch`` around that step
+  only), so that CTS built a tree of its own behind it. The tree put two
+  more buffers ahead of TRACK's fall and every DAC request, and setup missed
+  by 0.142 ns at the slow corner (hold 0.230 ns; 0.815 and 0.091 ns at the
+  fast corner);
+- two sg13g2_lgcp_1 on the falling-edge clock, each clocking one half of
+  the DAC flops only in the cycles in which it loads or clears. The gate and
+  the two buffers that CTS hangs behind it added about 0.5 ns to the DAC
+  requests, and setup missed by 0.185 ns at the slow corner on
+  ``dac_up[2]`` (hold 0.294 ns; 0.800 and 0.124 ns at the fast corner);
+- the SLOW synchroniser on the gated clock of the divider and VALID. That
+  clock stops in PD, so a SLOW change made in PD reached the sequencer only
+  after PD fell, and the first conversion after PD ran at the old pace 5 to
+  7 CLK rises after the change: 55 failures in each view.
+
+None was kept. The inverter is still cloned next to each falling-edge flop,
+every DAC flop takes every falling edge of the gated clock, and SLOW is
+synchronised on the free-running CLK.
+
 Block-run decks moved out of the project root
 ---------------------------------------------
 
