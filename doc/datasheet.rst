@@ -65,6 +65,9 @@ Ports
    * - SLOW
      - in
      - 0 for 5 MS/s, 1 for 1 MS/s
+   * - PD
+     - in
+     - 1 for power-down, taken at a conversion boundary
    * - DOUT[9:0]
      - out
      - offset binary, 512 at 0 V differential
@@ -91,6 +94,17 @@ rising CLK edges after a change of SLOW from 1, a conversion that starts at
 the third edge or later runs at the new rate, and one that starts at the
 first or second edge at the old rate. The first conversion after reset is
 valid.
+
+PD is synchronised in the same way and taken where a conversion ends:
+counting the rising CLK edges after PD rises from 1, the first conversion
+to end at the third edge or later is the last one, and it gets its VALID.
+The logic then rests with TRACK, VALID, the comparator clock and every DAC
+request low, so the bottom plates stay at VCM, and DOUT holds the last code.
+Only the two PD flops, the two SLOW flops and the latches of two clock gates
+stay clocked. The logic starts again at the third rising CLK edge after PD
+falls, as after a reset release, and its first conversion samples after PD
+fell and is valid. RST_N and SLOW may change in power-down; a reset clears
+DOUT as at any other time.
 
 Timing at the pins:
 
