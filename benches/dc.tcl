@@ -17,14 +17,23 @@ switch -- $mode {
 }
 # The co-simulated conversions run at reltol 5e-4 (the header sets 1e-4), which
 # left every code and the top-plate difference at each decision within 15 uV of a
-# run at 1e-4 on a third fewer Newton iterations. A deck that stops with "timestep
-# too small" at the looser tolerance is run again at 1e-4. The stdcell runs stay at
-# 1e-4, where KLU gave the same codes, edges and power as ngspice's default solver
-# in 30% less time.
-set tight_solver ".option klu"
+# run at 1e-4 on a third fewer Newton iterations. The stdcell runs stay at 1e-4,
+# where KLU gave the same codes, edges and power as ngspice's default solver in
+# 30% less time. A deck that stops with "timestep too small" is run again with the
+# fallback: reltol 1e-4 for the co-simulated decks, Sparse for the stdcell ones.
 switch -- $logic {
-    stdcell { set logic_netlist [file join $root build flow sar_logic_final.spice]; set solver $tight_solver }
-    cosim { set logic_netlist [file join $root spice sar_logic_cosim.spice]; set solver ".option klu reltol=5e-4" }
+    stdcell {
+        set logic_netlist [file join $root build flow sar_logic_final.spice]
+        set solver ".option klu"
+        set fallback_solver ""
+        set fallback_name "ngspice's default solver"
+    }
+    cosim {
+        set logic_netlist [file join $root spice sar_logic_cosim.spice]
+        set solver ".option klu reltol=5e-4"
+        set fallback_solver ".option klu"
+        set fallback_name "reltol 1e-4"
+    }
     default { puts stderr "usage: dc.tcl fast|slow stdcell|cosim \[set|power\]"; exit 2 }
 }
 
@@ -227,16 +236,14 @@ write_conversions $decks $solver
 set failed [finish_decks [start_decks $decks]]
 
 set stopped {}
-if {$solver ne $tight_solver} {
-    foreach deck $decks {
-        if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
-            lappend stopped $deck
-        }
+foreach deck $decks {
+    if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
+        lappend stopped $deck
     }
 }
 if {[llength $stopped]} {
-    puts "runs again at reltol 1e-4 after \"timestep too small\": $stopped"
-    write_conversions $stopped $tight_solver
+    puts "runs again with $fallback_name after \"timestep too small\": $stopped"
+    write_conversions $stopped $fallback_solver
     set kept {}
     foreach deck $failed {
         if {$deck ni $stopped} { lappend kept $deck }

@@ -17,8 +17,8 @@ vvref vref_src 0 pwl(0 0 2n {vref})
 vvcm vcm_src 0 pwl(0 0 2n {vcm})
 rref vref_src vref 50
 rcm vcm_src vcm 50
-* CLK stops low after 24 cycles (400 ns).
-vclock clock_src 0 pulse(0 {vdd} 0 0.5n 0.5n 7.8333n {period} 24)
+* CLK stops low after 12 cycles (200 ns).
+vclock clock_src 0 pulse(0 {vdd} 0 0.5n 0.5n 7.8333n {period} 12)
 rclock clock_src clock 50
 
 * CONTROL PINS
@@ -57,7 +57,7 @@ xload_dout1 dout1_load dout1 vdd 0 sg13g2_inv_1
 xload_dout0 dout0_load dout0 vdd 0 sg13g2_inv_1
 xload_valid valid_load valid vdd 0 sg13g2_inv_1
 
-.tran 0.5n 700n 0 2n uic
+.tran 0.5n 450n 0 2n uic
 .save v(vdd) v(vref) v(vref_src) v(vcm) v(vcm_src) v(xadc.track) v(xadc.cmp_clk)
 + i(vsupply_sample) i(vsupply_dac_p) i(vsupply_dac_n) i(vsupply_comparator) i(vsupply_logic)
 
@@ -65,8 +65,8 @@ xload_valid valid_load valid vdd 0 sg13g2_inv_1
 run
 
 * STATE WHILE DOWN
-meas tran track_down max v(xadc.track) from=450n to=700n
-meas tran cmp_clk_down max v(xadc.cmp_clk) from=450n to=700n
+meas tran track_down max v(xadc.track) from=250n to=450n
+meas tran cmp_clk_down max v(xadc.cmp_clk) from=250n to=450n
 
 * LEAKAGE
 * From 100 ns after the last CLK fall to the end
@@ -74,9 +74,9 @@ let vdd_power = v(vdd) * -(i(vsupply_sample) + i(vsupply_dac_p) + i(vsupply_dac_
 let vref_power = v(vref) * (v(vref_src) - v(vref)) / 50
 let vcm_power = v(vcm) * (v(vcm_src) - v(vcm)) / 50
 let logic_power = v(vdd) * -i(vsupply_logic)
-meas tran leakage_vdd avg vdd_power from=500n to=700n
-meas tran leakage_vref avg vref_power from=500n to=700n
-meas tran leakage_vcm avg vcm_power from=500n to=700n
-meas tran leakage_logic avg logic_power from=500n to=700n
+meas tran leakage_vdd avg vdd_power from=300n to=450n
+meas tran leakage_vref avg vref_power from=300n to=450n
+meas tran leakage_vcm avg vcm_power from=300n to=450n
+meas tran leakage_logic avg logic_power from=300n to=450n
 .endc
 .end

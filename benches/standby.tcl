@@ -61,9 +61,34 @@ if {$typical} {
 }
 write_file leakage_run.sp [converter_deck power_down_leakage.sp]
 
+# A deck that stops with "timestep too small" under KLU is run again with ngspice's
+# default solver.
 set decks leakage_run.sp
 if {$typical} { lappend decks standby_run.sp }
 set failed [run_decks $decks]
+set stopped {}
+foreach deck $failed {
+    if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
+        lappend stopped $deck
+    }
+}
+if {[llength $stopped]} {
+    puts "runs again with ngspice's default solver after \"timestep too small\": $stopped"
+    foreach deck $stopped {
+        set handle [open [file join $directory $deck] r]
+        set text [read $handle]
+        close $handle
+        if {![regsub -line {^\.option klu$} $text "" text]} {
+            stop "$deck has no KLU option line"
+        }
+        write_file $deck $text
+    }
+    set kept {}
+    foreach deck $failed {
+        if {$deck ni $stopped} { lappend kept $deck }
+    }
+    set failed [concat $kept [run_decks $stopped]]
+}
 if {[llength $failed]} {
     stop "runs failed: $failed"
 }

@@ -126,6 +126,12 @@ Timing at the pins:
    * - DOUT and VALID output delay
      - at most 4.0 ns after the rising CLK edge at the slow corner (flow
        constraint)
+   * - into power-down
+     - the last conversion is the first one to end at the third rising CLK
+       edge after PD rises or later, and it gets its VALID
+   * - out of power-down
+     - tracking starts at the third rising CLK edge after PD falls (46.9 ns
+       after PD fell, 4 ns after an edge, in the ``standby`` bench at tt)
 
 Gain and offset
 ---------------
@@ -196,6 +202,97 @@ corner's own supply.
      - 81.01 dB
      - 75.45 dB
      - 82.25 dB
+
+Power
+-----
+
+Power is the supply and reference power at the macro's pins at tt, 1.2 V
+and 27 C, with the logic as the flow's final netlist in kit stdcell
+transistors and its extracted wire capacitance. The benches feed each block
+from a supply source of its own, so the VDD pin's power is split by block.
+The 1 MS/s run converts one input at code 511, which draws the most
+reference charge, and the 5 MS/s run is the mean over the eight inputs of
+the fast DC set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - 1 MS/s, before
+     - 1 MS/s
+     - 5 MS/s, before
+     - 5 MS/s
+     - power-down, CLK running
+   * - samplers
+     - 0.27
+     - P_SLOW_SAMPLE
+     - B_FAST_SAMPLE
+     - P_FAST_SAMPLE
+     - S_SAMPLE
+   * - DAC P half
+     - 1.37
+     - P_SLOW_DACP
+     - B_FAST_DACP
+     - P_FAST_DACP
+     - S_DACP
+   * - DAC N half
+     - 1.04
+     - P_SLOW_DACN
+     - B_FAST_DACN
+     - P_FAST_DACN
+     - S_DACN
+   * - comparator
+     - 1.46
+     - P_SLOW_COMP
+     - B_FAST_COMP
+     - P_FAST_COMP
+     - S_COMP
+   * - logic
+     - 52.91
+     - P_SLOW_LOGIC
+     - B_FAST_LOGIC
+     - P_FAST_LOGIC
+     - S_LOGIC
+   * - VREF
+     - 1.16
+     - P_SLOW_VREF
+     - B_FAST_VREF
+     - P_FAST_VREF
+     - S_VREF
+   * - VCM
+     - -0.09
+     - P_SLOW_VCM
+     - B_FAST_VCM
+     - P_FAST_VCM
+     - S_VCM
+   * - total (uW)
+     - 58.10
+     - P_SLOW_TOTAL
+     - B_FAST_TOTAL
+     - P_FAST_TOTAL
+     - S_TOTAL
+
+The columns marked "before" are the logic as it was before power-down was
+added, with its CLK net on a tree of buf_4 (``signoff sim`` of
+``dc_slow_stdcell`` and ``dc_fast_stdcell`` at tt, 2026-12-25). The other
+columns are the logic with PD and with one CLK input buffer in place of that
+tree, from FIGURE_RUN. The logic takes most of the power, and most of the
+logic's power is the clocks of its flops (``doc/failures.rst``). VCM
+delivers a little power back, because the bottom plates return charge
+through it.
+
+From the two rates, the converter draws FIXED_UW uW that do not depend on
+the conversion rate (the 60 MHz CLK side of the logic and leakage) and
+ENERGY_PJ pJ a conversion. With the model's SNDR of 60.06 dB at tt, the
+effective number of bits is 9.68, and the Walden figure of merit
+P / (2^ENOB f_s) is FOM_FAST fJ a conversion step at 5 MS/s and FOM_SLOW fJ
+at 1 MS/s. The SNDR is the model's, with the kT/C and .noise estimates, and
+the power is the transistor runs'.
+
+In power-down with CLK running the logic keeps the two PD and the two SLOW
+synchroniser flops, the latches of two clock gates and the CLK input buffer
+switching. With CLK stopped only leakage is left: LEAK_TT uW at tt,
+LEAK_SS uW at ss_cold and LEAK_FF uW at ff_hot (``power_down_leakage``).
 
 DC linearity sets
 -----------------

@@ -401,22 +401,39 @@ The figures below come from ``signoff sim`` of the named benches and from
      - Power is 25.8 uW fixed plus 32.3 pJ a conversion, most of it in the
        logic's clocks, and the 1 MS/s row has 3% of margin.
      - medium
-     - Power by block and the clock cuts, in the power work that follows.
-     - not covered yet; the power work names its runs
+     - The power runs feed each block from its own supply source and print
+       its power. The logic takes 52.9 of 58.1 uW at 1 MS/s and the
+       samplers, DAC halves and comparator 4.1 uW. The single inverter
+       root and the DAC gated by halves each missed setup at the slow
+       corner, and SLOW on a gated clock failed the logic bench, so none
+       was kept (``doc/failures.rst``). The CLK net and the divider's
+       gated clock lost their trees of buf_4 instead.
+     - ``power_slow``, ``power_fast`` and their stretch targets
+       ``power_slow_target`` (45 uW) and ``power_fast_target`` (150 uW),
+       with the split by block from ``dc_slow_stdcell`` and
+       ``dc_fast_stdcell``
    * - DR20
      - A power-down gate ahead of the run gate adds 0.12 to 0.30 ns to every
        DAC request against 0.033 ns of setup slack at the slow corner.
      - high
-     - PD joins the run gate's enable, in the power-down work that follows.
-     - not covered yet; ``flow_setup_slow`` after that change
+     - PD joins the run gate's enable, and a second gate stops the divider
+       and VALID. Setup slack at the slow corner read 0.037 ns with PD, and
+       0.143 ns once the CLK tree was replaced by one input buffer.
+     - ``flow_setup_slow``
    * - DR21
      - If PD stops the clock at the end of cycle 11, TRACK and VALID stay
        high through power-down; one edge earlier, the last conversion loses
        its VALID.
      - high
-     - The sequencer goes to IDLE with TRACK low, and the gate closes after
-       VALID has been cleared, in the power-down work that follows.
-     - not covered yet; the logic bench's power-down cases
+     - With PD taken the sequencer goes to IDLE at the end of cycle 11 with
+       TRACK low, VALID is given, and both gates close after the edge that
+       clears it. When PD falls the logic starts as after a reset release.
+     - the ``logic`` bench's power-down cases (PD at every cycle and
+       divider phase in both modes, RST_N and SLOW changed in power-down);
+       planted fault ``logic_pd_gate_early``; own row ``power_down_wake``
+       on transistors (the conversion in flight keeps its code, outputs
+       stay low and DOUT holds, the first code after power-down is the new
+       input's)
    * - DR22
      - End inputs fixed at codes 13 and 1010 lie 1.898 V apart at tt and
        1.896 V at ff_hot, below the 1.90 V that 95% of full scale needs.
@@ -437,10 +454,12 @@ The figures below come from ``signoff sim`` of the named benches and from
      - A 10 uW fixed-power target lies below the six flops that must see
        the free-running CLK (11.5 uW).
      - medium
-     - Targets of 15 uW fixed and 27 pJ a conversion, in the power work
-       that follows.
-     - not covered yet; ``power_slow`` and ``power_fast`` with the power by
-       block
+     - Targets of 45 uW at 1 MS/s and 150 uW at 5 MS/s, printed as stretch
+       rows. PD put two more flops and a clock gate on the 60 MHz side.
+       The power by block and the three attempts on the clocks are in the
+       datasheet and ``doc/failures.rst``.
+     - ``power_slow_target`` and ``power_fast_target``; ``standby_power``
+       for the part that stays clocked in power-down
 
 Findings while building the repairs
 -----------------------------------

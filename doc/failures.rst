@@ -275,6 +275,66 @@ None was kept. The inverter is still cloned next to each falling-edge flop,
 every DAC flop takes every falling edge of the gated clock, and SLOW is
 synchronised on the free-running CLK.
 
+Block supplies behind the VDD pin
+---------------------------------
+
+To read the power of each block, the power runs first fed every block from
+the VDD pin through its own 0 V source. All five stdcell decks then stopped
+with "timestep too small" about 0.2 ns after the supplies finished their
+ramp, each "with node vref" (``signoff sim`` of ``dc_fast_stdcell`` and
+``dc_slow_stdcell`` at tt, 2026-12-25). The first 30 ns of the 1 MS/s deck
+ran in 38 s with one source and had not passed the same point after two
+minutes with the five sense sources. Each block now has a supply source of
+its own with the pin's waveform, and the VDD pin's power is their sum. The
+bench's own output loads hang on a separate source, so they no longer count
+as the macro's power. On the logic before power-down this read 58.10 uW at
+1 MS/s, against 58.09 uW from the one-source deck of the last CI run.
+
+With the separate sources, one of the four decks of the 5 MS/s set (the
+logic before power-down) stopped with "timestep too small" at 250.2 ns in
+a node of the logic. The same deck cut at 320 ns got past that point with
+ngspice's default solver in place of KLU, and with ``rshunt=1e12``. The
+stdcell and standby decks now run again with the default solver when KLU
+stops, which changes no circuit.
+
+Power-down over the 1 MS/s limit
+--------------------------------
+
+The first logic with PD drew 71.63 uW at 1 MS/s and 198.11 uW at 5 MS/s at
+tt, of which the logic took 66.44 and 174.15 uW, against 58.10 and
+184.76 uW before (``signoff sim`` of ``dc_slow_stdcell`` and
+``dc_fast_stdcell``, 2026-12-25). ``power_slow`` failed by 11.6 uW. CTS had
+built a tree of three sg13g2_buf_4 for the new gated clock of the divider
+and VALID, four flops, beside the three that already drove the CLK net's
+seven sinks, and every one of them switched at 60 MHz in both modes. Now
+only the gated clock of the sequencer and the DAC gets a tree
+(``-clk_nets gclk``), and one sg13g2_buf_2 in the RTL (``u_clock_input``),
+kept through the flow's buffer removal, drives the two gates and the four
+synchroniser flops from the pin. That also took three buffers out of the
+path from CLK to every DAC request, and setup slack at the slow corner rose
+from 0.037 to 0.143 ns. With it the converter draws SLOW_V1B uW at 1 MS/s
+and FAST_V1B uW at 5 MS/s (same benches, 2026-12-25).
+
+Standby power over its target
+-----------------------------
+
+In power-down with CLK running the logic must stay within 6 uW at tt. The
+flops that must see CLK in power-down are the two PD synchroniser flops, and
+the two SLOW synchroniser flops stay with them, so with the latches of the
+two clock gates and the CLK input about 100 fJ a cycle is all that 6 uW
+allows at 60 MHz. Three attempts, each read by the ``standby`` bench at tt
+(2026-12-25):
+
+- the first logic with PD, its CLK net on a tree of three buf_4:
+  16.56 uW, of which the logic took 16.54 uW;
+- the SLOW synchroniser on the gated clock of the divider and VALID, which
+  stops in power-down: the logic bench failed (see above), so it was not
+  simulated on transistors;
+- no tree on CLK, one buf_2 at the pin (as kept for the 1 MS/s power):
+  STANDBY_V1B uW.
+
+The row stays open in ``signoff/pending`` with its best figure.
+
 Block-run decks moved out of the project root
 ---------------------------------------------
 

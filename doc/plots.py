@@ -14,7 +14,9 @@ import numpy as np
 SIZE = (6.4, 4.0)
 DPI = 100
 MODES = (("fast", "fast, 5 MS/s"), ("slow", "slow, 1 MS/s"))
-SUPPLIES = ("vdd", "vref", "vcm")
+# The VDD pin's blocks and the two reference pins, which add up to the total
+PARTS = (("sample", "Samplers"), ("dac_p", "DAC P"), ("dac_n", "DAC N"), ("comparator", "Comparator"),
+         ("logic", "Logic"), ("vref", "VREF"), ("vcm", "VCM"))
 
 
 def fail(message):
@@ -104,12 +106,13 @@ def read_comparator(path):
     return curves, lost
 
 
-# The split is all three supplies or none; a mode whose run printed only its total
-# gets a total bar alone.
+# The split is every part or none; a mode whose run printed only its total gets
+# a total bar alone. The VDD pin's own figure is the sum of its blocks.
 def read_power(path):
     figures = read_figures(path)
+    names = [name for name, _ in PARTS] + ["vdd"]
     known = {f"{mode}_power_uw" for mode, _ in MODES}
-    known |= {f"{mode}_power_{supply}_uw" for mode, _ in MODES for supply in SUPPLIES}
+    known |= {f"{mode}_power_{name}_uw" for mode, _ in MODES for name in names}
     unknown = sorted(set(figures) - known)
     if unknown:
         fail(f"{path}: unknown names {', '.join(unknown)}")
@@ -119,14 +122,14 @@ def read_power(path):
         if f"{mode}_power_uw" not in figures:
             fail(f"{path}: no {mode}_power_uw")
         total = figures[f"{mode}_power_uw"]
-        split = [figures.get(f"{mode}_power_{supply}_uw") for supply in SUPPLIES]
+        split = [figures.get(f"{mode}_power_{name}_uw") for name, _ in PARTS]
         if all(value is None for value in split):
-            notes.append(f"{mode}: supply split not printed by its run")
-            print(f"plots: {path} gives no supply split for {mode} mode", file=sys.stderr)
+            notes.append(f"{mode}: split not printed by its run")
+            print(f"plots: {path} gives no split for {mode} mode", file=sys.stderr)
         elif any(value is None for value in split):
-            fail(f"{path}: {mode} mode gives part of the supply split")
-        elif abs(sum(split) - total) > 0.03:
-            fail(f"{path}: {mode} supplies add to {sum(split):.2f} uW, not {total:.2f}")
+            fail(f"{path}: {mode} mode gives part of the split")
+        elif abs(sum(split) - total) > 0.05:
+            fail(f"{path}: {mode} parts add to {sum(split):.2f} uW, not {total:.2f}")
         bars[mode] = split + [total]
     return bars, notes
 
@@ -193,7 +196,7 @@ def plot_comparator(data, folder):
 
 def plot_power(data, folder):
     bars, notes = data
-    groups = [supply.upper() for supply in SUPPLIES] + ["Total"]
+    groups = [label for _, label in PARTS] + ["Total"]
     shown = [index for index in range(len(groups)) if any(bars[mode][index] is not None for mode, _ in MODES)]
     width = 0.38
     figure, axes = plt.subplots(figsize=SIZE)
@@ -202,11 +205,11 @@ def plot_power(data, folder):
         heights = [bars[mode][index] for index in shown if bars[mode][index] is not None]
         drawn = axes.bar(places, heights, width, color=color, label=label)
         axes.bar_label(drawn, fmt="%.1f", fontsize=8, padding=2)
-    axes.set_xticks(range(len(shown)), [groups[index] for index in shown])
+    axes.set_xticks(range(len(shown)), [groups[index] for index in shown], rotation=30, fontsize=8)
     axes.set_xlim(-0.8, len(shown) - 0.2)
     axes.set_ylim(0.0, 1.4 * max(value for mode, _ in MODES for value in bars[mode] if value is not None))
     axes.set_ylabel("Power (uW)")
-    axes.set_xlabel("Supply")
+    axes.set_xlabel("Block or pin")
     axes.set_title("Converter power at tt, logic as stdcell transistors", fontsize=10)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(loc="upper left")
@@ -223,7 +226,7 @@ def main():
     parser.add_argument("--dnl-inl", required=True, help="model_dnl_inl.txt of tools/model_curves.tcl")
     parser.add_argument("--spectrum", required=True, help="model_spectrum.txt of tools/model_curves.tcl")
     parser.add_argument("--comparator", required=True, help="table of sweeps/comparator_sweep.tcl")
-    parser.add_argument("--power", required=True, help="'name = value' lines: fast_power_uw, fast_power_vdd_uw and so on")
+    parser.add_argument("--power", required=True, help="'name = value' lines: fast_power_uw, fast_power_logic_uw and so on")
     parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
     arguments = parser.parse_args()
     linearity = read_linearity(arguments.dnl_inl)

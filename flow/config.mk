@@ -28,11 +28,14 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 # With balancing off, the dummy load cells that CTS hangs on light leaves only
 # draw clock power, so they are not used: leaving out its seven dummy loads
 # took 2 uW off the 1 MS/s power. The cluster diameter is raised from 50 to
-# 100 um; with it the tree keeps the same 15 buffers.
+# 100 um. Only the gated clock gets a tree: the CLK input buffer drives the
+# two clock gates and the four synchroniser flops, and each other gate drives
+# its own flops, because a tree of buf_4 on each 60 MHz net cost about 13 uW
+# at 1 MS/s and put three more buffers ahead of the run gate.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers 100 -sink_clustering_size 8 -no_insertion_delay \
   -buf_list "sg13g2_buf_2 sg13g2_buf_4" -dont_use_dummy_load \
-  -sink_clustering_max_diameter 100
+  -sink_clustering_max_diameter 100 -clk_nets "gclk"
 
 # TIMING REPAIR
 # The setup margin covers the step from estimated to extracted parasitics on
@@ -49,3 +52,7 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 # FILL
 # Fill only: it goes in after detailed routing, where decap cells are not clean.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# KEPT CELLS
+# The flow's only hook ahead of its buffer removal is the footprint script.
+export FOOTPRINT_TCL = $(FLOW_DIR)/keep.tcl

@@ -31,6 +31,7 @@ module sar_logic (
   logic       halt;
   logic       free_gate;
   logic       fclk;
+  logic       clk_in;
   logic       run_gate;
   logic       gclk;
   logic       gclk_n;
@@ -50,10 +51,15 @@ module sar_logic (
 
   assign rst_sync_n = reset_pipe[1];
 
+  // CLOCK INPUT
+  // One buffer takes CLK from the pin for every CLK sink, so that the pin sees one
+  // gate and the clock's charge is drawn from VDD.
+  sg13g2_buf_2 u_clock_input (.X(clk_in), .A(clk));
+
   // POWER-DOWN
   // PD passes two flops on the ungated CLK, which keep running in PD so that
   // they see it fall. The sequencer takes it only where a conversion ends.
-  always_ff @(posedge clk)
+  always_ff @(posedge clk_in)
     pd_sync <= {pd_sync[0], pd};
 
   // Both gates stop once the sequencer rests in IDLE with PD taken and VALID
@@ -64,7 +70,7 @@ module sar_logic (
   // The divider and VALID run on CLK except in PD.
   assign free_gate = !halt;
 
-  sg13g2_lgcp_1 u_free_gate (.GCLK(fclk), .CLK(clk), .GATE(free_gate));
+  sg13g2_lgcp_1 u_free_gate (.GCLK(fclk), .CLK(clk_in), .GATE(free_gate));
 
   always_ff @(posedge fclk or negedge rst_sync_n)
     if (!rst_sync_n)          divider <= '0;
@@ -73,7 +79,7 @@ module sar_logic (
 
   assign tick = (divider == 3'd4);
 
-  always_ff @(posedge clk)
+  always_ff @(posedge clk_in)
     slow_sync <= {slow_sync[0], slow};
 
   // A slow-mode pulse of the gated clock starts at the edge that takes the
@@ -85,7 +91,7 @@ module sar_logic (
   // LOGIC CLOCK GATE
   assign run_gate = (!slow_mode || tick) && !halt;
 
-  sg13g2_lgcp_1 u_run_gate (.GCLK(gclk), .CLK(clk), .GATE(run_gate));
+  sg13g2_lgcp_1 u_run_gate (.GCLK(gclk), .CLK(clk_in), .GATE(run_gate));
 
   // One shared inverter for the falling-edge flops. Left to synthesis, every
   // such flop gets its own clock inverter.

@@ -64,7 +64,7 @@ proc source_of {figure} {
         model { return "model, from block runs on transistors: cdac_side extracted, other blocks schematic" }
         logic { return "RTL and gate netlist" }
         flow { return "routed layout of the logic" }
-        dc_*_stdcell { return "transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance" }
+        dc_*_stdcell - standby { return "transistors: cdac_side extracted, other blocks schematic, logic from the flow's final netlist as stdcell transistors with its extracted wire capacitance" }
         dc_* { return "transistors: cdac_side extracted, other blocks schematic, logic co-simulated" }
         comparator* { return "schematic" }
         default { return "transistors: cdac_side extracted, sampler and decoupling schematic" }

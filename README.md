@@ -211,10 +211,26 @@ of the build (`make flow`), with CORNERS = slow fast, a 5% derate and
 the rising CLK edge and requires every DAC request, TRACK and the comparator
 clock to reach its pin within 1.5 ns of the edge that launches it. The
 `flow` bench prints the route violations and the setup and hold slack of
-each corner from that run. `synth/stdcell_spice.tcl` writes the final netlist
+each corner from that run. Only the gated clock of the sequencer and the DAC
+gets a clock tree. One CLK input buffer in the RTL, kept through the flow's
+buffer removal by `flow/keep.tcl`, drives the two clock gates and the
+synchroniser flops, and the other gates drive their own flops.
+`synth/stdcell_spice.tcl` writes the final netlist
 as stdcell transistors with one capacitor for each net's extracted wire
 capacitance, for the power runs. The same script, run by tclsh, writes
 Yosys's netlist as stdcell transistors.
+
+## Power
+
+The power benches feed each block of the macro from its own supply source
+at the VDD pin's voltage (`sar_adc_core` in `spice/sar_adc.spice` keeps the
+blocks' supplies apart, and `sar_adc` ties them to VDD), so they print the
+power of the samplers, each DAC half, the comparator and the logic beside
+that of the VDD, VREF and VCM pins. The logic takes about nine tenths of it.
+The `standby` bench puts the converter into power-down in the middle of a
+conversion, holds it there with CLK running and converts again, and it
+prints the leakage with CLK stopped at every corner. The datasheet gives
+the power by block, in power-down, and the energy per conversion.
 
 ## Ports
 
@@ -276,8 +292,9 @@ have nothing to judge (`make rules`, 2026-12-24).
 | `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp`, HD2 and HD3 of the fit and of the model, `distortion_agreement_db` | 207 s a run, two runs at tt |
 | `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 4 s |
 | `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | 1 s (the flow run itself about 100 s) |
-| `dc_fast_stdcell` | block runs for two code edges and the model's parameters, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by supply, `model_error_lsb` | 58 min |
-| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511, no model | `power_uw` and its split by supply | 20 min |
+| `dc_fast_stdcell` | block runs for two code edges and the model's parameters, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by pin and by block, `model_error_lsb` | 58 min |
+| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511, no model | `power_uw` and its split by pin and by block | 20 min |
+| `standby` | block runs for two code edges, then the whole converter with the flow's netlist: power-down entered in a conversion, held with CLK running and left (tt only), and power-down with CLK stopped | `standby_power_uw` and its split, `power_down_errors`, `wake_latency_ns`, `leakage_uw` | STANDBY_CPU |
 | `dc_fast` | block runs, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 14.6 min |
 | `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 16.0 min |
 
