@@ -48,6 +48,17 @@ proc read_log {deck} {
     return $text
 }
 
+# The decks among those given whose runs stopped with "timestep too small"
+proc stopped_decks {decks} {
+    set stopped {}
+    foreach deck $decks {
+        if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
+            lappend stopped $deck
+        }
+    }
+    return $stopped
+}
+
 proc value {text name deck} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> number] || ![string is double -strict $number]} {
         error "$deck printed no $name"

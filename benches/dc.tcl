@@ -112,6 +112,19 @@ if {$check_model} {
 }
 set parameter_runs [start_decks $parameter_decks $directory]
 
+# POWER-DOWN
+# The 1 MS/s power run also takes the converter through power-down with CLK
+# running and back (benches/standby.tcl), in a folder of its own, so that the
+# two longest single runs of the sign-off start together.
+set standby_channel ""
+if {$logic eq "stdcell" && $mode eq "slow" && $single_code ne ""} {
+    set standby_folder [file join $directory standby]
+    file mkdir $standby_folder
+    set env(SIGNOFF_DIR) $standby_folder
+    set standby_channel [open [list |tclsh [file join $root benches standby.tcl] down 2>@1] r]
+    set env(SIGNOFF_DIR) $directory
+}
+
 if {[catch {code_edges} edges]} {
     finish_decks $parameter_runs
     stop $edges
@@ -235,12 +248,7 @@ for {set run 0} {$run * $per_run < [llength $inputs]} {incr run} {
 write_conversions $decks $solver
 set failed [finish_decks [start_decks $decks]]
 
-set stopped {}
-foreach deck $decks {
-    if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
-        lappend stopped $deck
-    }
-}
+set stopped [stopped_decks $decks]
 if {[llength $stopped]} {
     puts "runs again with $fallback_name after \"timestep too small\": $stopped"
     write_conversions $stopped $fallback_solver
@@ -363,4 +371,13 @@ set k 0
 foreach reading $measured {
     puts "code_$k = $reading"
     incr k
+}
+
+if {$standby_channel ne ""} {
+    set report [read $standby_channel]
+    if {[catch {close $standby_channel} message]} {
+        puts -nonewline $report
+        stop "power-down run failed: $message"
+    }
+    puts -nonewline $report
 }

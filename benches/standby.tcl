@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/standby.tcl
+# usage: tclsh benches/standby.tcl down|leakage
 
 set root [pwd]
 source [file join $root tools endpoint.tcl]
@@ -38,14 +38,19 @@ proc converter_deck {source} {
 }
 
 # The standby run and its wake-up conversion run at the typical corner, where the
-# specification sets power. The leakage run with CLK stopped runs at every corner.
-set typical [expr {$env(SIGNOFF_CORNER) eq "tt"}]
+# specification sets power, beside the 1 MS/s power run (benches/dc.tcl). The
+# leakage run with CLK stopped runs at every corner as a bench of its own.
+switch -- [lindex $argv 0] {
+    down { set wake 1 }
+    leakage { set wake 0 }
+    default { puts stderr "usage: standby.tcl down|leakage"; exit 2 }
+}
 
 # PLACED INPUTS
 # Codes 300 before power-down and 700 after it, at code centres from two code edges
 set aimed_before 300
 set aimed_after 700
-if {$typical} {
+if {$wake} {
     if {[catch {code_edges} edges]} {
         stop $edges
     }
@@ -59,19 +64,15 @@ if {$typical} {
     }
     write_file standby_run.sp $text
 }
-write_file leakage_run.sp [converter_deck power_down_leakage.sp]
+if {!$wake} {
+    write_file leakage_run.sp [converter_deck power_down_leakage.sp]
+}
 
 # A deck that stops with "timestep too small" under KLU is run again with ngspice's
 # default solver.
-set decks leakage_run.sp
-if {$typical} { lappend decks standby_run.sp }
+set decks [expr {$wake ? "standby_run.sp" : "leakage_run.sp"}]
 set failed [run_decks $decks]
-set stopped {}
-foreach deck $failed {
-    if {[catch {read_log $deck} message] && [string match "*Timestep too small*" $message]} {
-        lappend stopped $deck
-    }
-}
+set stopped [stopped_decks $failed]
 if {[llength $stopped]} {
     puts "runs again with ngspice's default solver after \"timestep too small\": $stopped"
     foreach deck $stopped {
@@ -94,24 +95,26 @@ if {[llength $failed]} {
 }
 
 # LEAKAGE
-if {[catch {
-    set text [read_log leakage_run.sp]
-    set leakage 0.0
-    foreach supply {vdd vref vcm} {
-        set leakage [expr {$leakage + [value $text leakage_$supply leakage_run.sp]}]
+if {!$wake} {
+    if {[catch {
+        set text [read_log leakage_run.sp]
+        set leakage 0.0
+        foreach supply {vdd vref vcm} {
+            set leakage [expr {$leakage + [value $text leakage_$supply leakage_run.sp]}]
+        }
+        set leakage_logic [value $text leakage_logic leakage_run.sp]
+        set track_down [value $text track_down leakage_run.sp]
+        set cmp_clk_down [value $text cmp_clk_down leakage_run.sp]
+    } message]} {
+        stop $message
     }
-    set leakage_logic [value $text leakage_logic leakage_run.sp]
-    set track_down [value $text track_down leakage_run.sp]
-    set cmp_clk_down [value $text cmp_clk_down leakage_run.sp]
-} message]} {
-    stop $message
+    if {$track_down > $vdd / 2 || $cmp_clk_down > $vdd / 2} {
+        stop [format "leakage run: TRACK at %.3f V and the comparator clock at %.3f V while down" $track_down $cmp_clk_down]
+    }
+    puts [format "leakage_logic_uw = %.5f" [expr {$leakage_logic * 1e6}]]
+    puts [format "leakage_uw = %.5f" [expr {$leakage * 1e6}]]
+    exit 0
 }
-if {$track_down > $vdd / 2 || $cmp_clk_down > $vdd / 2} {
-    stop [format "leakage run: TRACK at %.3f V and the comparator clock at %.3f V while down" $track_down $cmp_clk_down]
-}
-puts [format "leakage_logic_uw = %.5f" [expr {$leakage_logic * 1e6}]]
-puts [format "leakage_uw = %.5f" [expr {$leakage * 1e6}]]
-if {!$typical} { exit 0 }
 
 # CODES BEFORE, DURING AND AFTER POWER-DOWN
 proc code {text prefix} {
@@ -150,13 +153,13 @@ puts "first code after power-down $after, aimed at $aimed_after"
 foreach {reading aimed what} [list $before $aimed_before "the conversion in flight" $held $before "DOUT while down" \
         $after $aimed_after "the first conversion after power-down"] {
     if {$reading != $aimed} {
-        puts "ERROR $what reads $reading, not $aimed"
+        puts "FAIL $what reads $reading, not $aimed"
         incr errors
     }
 }
 foreach name [lsort [array names down]] {
     if {$down($name) > $vdd / 2} {
-        puts [format "ERROR %s reaches %.3f V while down" [string map {_down ""} $name] $down($name)]
+        puts [format "FAIL %s reaches %.3f V while down" [string map {_down ""} $name] $down($name)]
         incr errors
     }
 }

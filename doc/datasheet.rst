@@ -225,74 +225,77 @@ the fast DC set.
      - power-down, CLK running
    * - samplers
      - 0.27
-     - P_SLOW_SAMPLE
-     - B_FAST_SAMPLE
-     - P_FAST_SAMPLE
-     - S_SAMPLE
+     - 0.27
+     - 0.89
+     - 0.89
+     - 0.00
    * - DAC P half
      - 1.37
-     - P_SLOW_DACP
-     - B_FAST_DACP
-     - P_FAST_DACP
-     - S_DACP
+     - 1.36
+     - 6.10
+     - 6.06
+     - 0.01
    * - DAC N half
      - 1.04
-     - P_SLOW_DACN
-     - B_FAST_DACN
-     - P_FAST_DACN
-     - S_DACN
+     - 1.04
+     - 5.77
+     - 5.73
+     - 0.01
    * - comparator
      - 1.46
-     - P_SLOW_COMP
-     - B_FAST_COMP
-     - P_FAST_COMP
-     - S_COMP
+     - 1.45
+     - 7.30
+     - 7.27
+     - 0.00
    * - logic
      - 52.91
-     - P_SLOW_LOGIC
-     - B_FAST_LOGIC
-     - P_FAST_LOGIC
-     - S_LOGIC
+     - 52.94
+     - 160.76
+     - 158.34
+     - 10.89
    * - VREF
      - 1.16
-     - P_SLOW_VREF
-     - B_FAST_VREF
-     - P_FAST_VREF
-     - S_VREF
+     - 1.16
+     - 4.38
+     - 4.37
+     - 0.00
    * - VCM
      - -0.09
-     - P_SLOW_VCM
-     - B_FAST_VCM
-     - P_FAST_VCM
-     - S_VCM
+     - -0.09
+     - -0.47
+     - -0.47
+     - 0.00
    * - total (uW)
      - 58.10
-     - P_SLOW_TOTAL
-     - B_FAST_TOTAL
-     - P_FAST_TOTAL
-     - S_TOTAL
+     - 58.11
+     - 184.73
+     - 182.19
+     - 10.91
 
 The columns marked "before" are the logic as it was before power-down was
 added, with its CLK net on a tree of buf_4 (``signoff sim`` of
 ``dc_slow_stdcell`` and ``dc_fast_stdcell`` at tt, 2026-12-25). The other
 columns are the logic with PD and with one CLK input buffer in place of that
-tree, from FIGURE_RUN. The logic takes most of the power, and most of the
+tree (the same benches and ``standby`` at tt, 2026-12-25). The logic takes most of the power, and most of the
 logic's power is the clocks of its flops (``doc/failures.rst``). VCM
 delivers a little power back, because the bottom plates return charge
 through it.
 
-From the two rates, the converter draws FIXED_UW uW that do not depend on
+From the two rates, the converter draws about 27 uW that do not depend on
 the conversion rate (the 60 MHz CLK side of the logic and leakage) and
-ENERGY_PJ pJ a conversion. With the model's SNDR of 60.06 dB at tt, the
+about 31 pJ a conversion. With the model's SNDR of 60.06 dB at tt, the
 effective number of bits is 9.68, and the Walden figure of merit
-P / (2^ENOB f_s) is FOM_FAST fJ a conversion step at 5 MS/s and FOM_SLOW fJ
+P / (2^ENOB f_s) is 44 fJ a conversion step at 5 MS/s and 71 fJ
 at 1 MS/s. The SNDR is the model's, with the kT/C and .noise estimates, and
 the power is the transistor runs'.
 
 In power-down with CLK running the logic keeps the two PD and the two SLOW
 synchroniser flops, the latches of two clock gates and the CLK input buffer
-switching. With CLK stopped only leakage is left: LEAK_TT uW at tt,
-LEAK_SS uW at ss_cold and LEAK_FF uW at ff_hot (``power_down_leakage``).
+switching, 10.91 uW at tt. That is above the 6 uW of the own row
+``standby_power``, which stays open after three attempts
+(``doc/failures.rst``). With CLK stopped only leakage is left: 0.080 uW at tt,
+0.010 uW at ss_cold and 3.82 uW at ff_hot (``standby`` bench,
+``signoff sim`` at each corner, 2026-12-25).
 
 DC linearity sets
 -----------------

@@ -295,25 +295,27 @@ logic before power-down) stopped with "timestep too small" at 250.2 ns in
 a node of the logic. The same deck cut at 320 ns got past that point with
 ngspice's default solver in place of KLU, and with ``rshunt=1e12``. The
 stdcell and standby decks now run again with the default solver when KLU
-stops, which changes no circuit.
+stops, which changes no circuit. In the next run of the same set the rerun
+of that deck read the aimed codes, and the set 184.73 uW against 184.76 uW
+in the last CI run (``signoff sim`` of ``dc_fast_stdcell``, 2026-12-25).
 
 Power-down over the 1 MS/s limit
 --------------------------------
 
 The first logic with PD drew 71.63 uW at 1 MS/s and 198.11 uW at 5 MS/s at
 tt, of which the logic took 66.44 and 174.15 uW, against 58.10 and
-184.76 uW before (``signoff sim`` of ``dc_slow_stdcell`` and
+184.73 uW before (``signoff sim`` of ``dc_slow_stdcell`` and
 ``dc_fast_stdcell``, 2026-12-25). ``power_slow`` failed by 11.6 uW. CTS had
 built a tree of three sg13g2_buf_4 for the new gated clock of the divider
-and VALID, four flops, beside the three that already drove the CLK net's
-seven sinks, and every one of them switched at 60 MHz in both modes. Now
+and VALID, four flops, beside the three on the CLK net, and every one of
+them switched at 60 MHz in both modes. Now
 only the gated clock of the sequencer and the DAC gets a tree
 (``-clk_nets gclk``), and one sg13g2_buf_2 in the RTL (``u_clock_input``),
 kept through the flow's buffer removal, drives the two gates and the four
 synchroniser flops from the pin. That also took three buffers out of the
 path from CLK to every DAC request, and setup slack at the slow corner rose
-from 0.037 to 0.143 ns. With it the converter draws SLOW_V1B uW at 1 MS/s
-and FAST_V1B uW at 5 MS/s (same benches, 2026-12-25).
+from 0.037 to 0.143 ns. With it the converter draws 58.11 uW at 1 MS/s
+and 182.19 uW at 5 MS/s (same benches, 2026-12-25).
 
 Standby power over its target
 -----------------------------
@@ -331,9 +333,14 @@ allows at 60 MHz. Three attempts, each read by the ``standby`` bench at tt
   stops in power-down: the logic bench failed (see above), so it was not
   simulated on transistors;
 - no tree on CLK, one buf_2 at the pin (as kept for the 1 MS/s power):
-  STANDBY_V1B uW.
+  10.91 uW, of which the logic took 10.89 uW.
 
-The row stays open in ``signoff/pending`` with its best figure.
+Each kit flop takes about 32 fJ a CLK cycle with its data still, 1.9 uW at
+60 MHz, so the four synchroniser flops alone come to about 7.7 uW. Even with
+SLOW synchronised only while the logic runs, which would also need two more
+CLK cycles before the first conversion after power-down, the figure would
+stay near 7 uW. The row stays open in ``signoff/pending`` with its best
+figure of 10.91 uW.
 
 Block-run decks moved out of the project root
 ---------------------------------------------
