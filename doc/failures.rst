@@ -280,11 +280,11 @@ Block supplies behind the VDD pin
 
 To read the power of each block, the power runs first fed every block from
 the VDD pin through its own 0 V source. All five stdcell decks then stopped
-with "timestep too small" about 0.2 ns after the supplies finished their
-ramp, each "with node vref" (``signoff sim`` of ``dc_fast_stdcell`` and
-``dc_slow_stdcell`` at tt, 2026-12-25). The first 30 ns of the 1 MS/s deck
-ran in 38 s with one source and had not passed the same point after two
-minutes with the five sense sources. Each block now has a supply source of
+with "timestep too small" between 1.98 and 2.19 ns, at the end of the
+supplies' 2 ns ramp, each with trouble at node vref (``signoff sim`` of
+``dc_fast_stdcell`` and ``dc_slow_stdcell`` at tt, 2026-12-25). The first
+30 ns of the 1 MS/s deck ran in 38 s with one source, and had not finished
+after more than two minutes with the five sense sources. Each block now has a supply source of
 its own with the pin's waveform, and the VDD pin's power is their sum. The
 bench's own output loads hang on a separate source, so they no longer count
 as the macro's power. On the logic before power-down this read 58.10 uW at
