@@ -141,8 +141,15 @@ DAC steps but not the sampled input, so the full scale is
 2.0/(1 + Cp/C) Vpp, about 1.95 Vpp. The ``top_plate_parasitic`` row holds
 Cp/C below 3%, which keeps the full scale above 1.94 Vpp. The converter's
 offset at the nominal corners is a fraction of an LSB, but the comparator's
-own offset spread from device mismatch is several mV (row
-``comparator_offset_spread``), so a part can read several LSB of offset.
+own offset spread from device mismatch is 8.35 mV sigma at tt and 7.45 mV
+at ss_cold (row ``comparator_offset_spread``, 30 samples at each corner in
+the clean-clone CI run of 2026-12-25). At tt that is about 4.3 LSB,
+so a part can read about 13 LSB (25 mV) of offset at three sigma, more than
+the 12 codes that a span of 95% of full scale leaves beyond each end (codes
+12 and 1011 at tt): one end of such a span then converts at code 0 or 1023,
+and an input scaled to the top of the range needs that headroom. The DC
+sets of a mismatch sample are placed about that sample's own mid-scale, so
+the ``dc_linearity_fast_mismatch`` row does not show this offset.
 The ``dc_fast`` and ``dc_slow`` benches print the gain and offset of every
 corner's block run.
 

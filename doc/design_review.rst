@@ -509,3 +509,10 @@ Findings while building the repairs
      - The DC benches check the model at the corners only and say so in a
        mismatch sample.
      - ``model_agreement_fast`` and ``model_agreement_slow`` at the corners
+   * - W5
+     - The comparator's 8.35 mV offset sigma at tt is 13 LSB at three sigma,
+       past the 12 codes beyond each end of a 95% span; the datasheet said
+       "several LSB".
+     - low
+     - The datasheet states it in LSB, with the headroom.
+     - ``comparator_offset_spread``
