@@ -324,22 +324,28 @@ bench's `minutes` in `signoff/adc.toml` is about its measured wall time in
 a loaded run, and `patience = 2` doubles it, so a time-out means a run that
 hangs.
 
-`.ci/run` on a clean clone took 62.8 min of wall time on 8 cores
-(3,769 s, commit 65423cb, 2026-12-25, the run behind the results table) and
-436 minutes of CPU time, user and system, over the whole run. The
-`signoff/adc.toml` spec check took 3,180 s, its six planted faults 397 s and
+The newest `.ci/run` on a clean clone took 76.6 min of wall time on 8 cores
+(4,595 s, commit 594eda1, 2026-12-26, rc 0). Its `signoff/adc.toml` spec
+check took 3,842 s, its six planted faults 494 s and `signoff/cdac.toml`
+about 2.3 min; its CPU time was not measured. That commit changed only the
+docs against 65423cb, whose clean-clone run took 62.8 min (3,769 s,
+2026-12-25, the run behind the results table) and 436 minutes of CPU time,
+user and system: the spec check took 3,180 s, the planted faults 397 s and
 `signoff/cdac.toml` about 1.5 min, and the build, the tests and the rule
-script the rest. That is above the 60 minute target, and CI has 120. The
+script the rest. The same work thus ran a fifth slower on the second day.
+Both runs are above the 60 minute target, and CI has 120. The
 spec check keeps all 8 cores busy until its last few minutes, so its time
 is about its CPU time over eight, and the DC sets on transistors hold it
 up: the two stdcell sets at tt, with the power-down deck beside the 1 MS/s
 run (about 100 CPU minutes), the co-simulated fast and slow sets at three
 corners (about 92) and the three mismatch samples of the fast set (about
-35). Counted from the start of `.ci/run`, the stdcell sets ended at 19 and
-25 minutes. The power-down deck and the leakage runs at the three corners,
-new in this run, add about 35 CPU minutes, and the co-simulated corner
-sets, at the lowest priority, now ended at 37 to 39 minutes instead of
-about 33. The mismatch samples start only when those free their places,
-and they ended the spec check at 54 minutes. A `make plots` run in the
-work tree shared the cores for 4 of its first 8 minutes. The previous
-version took 51.8 and 53.0 min in two clean-clone runs.
+35). In the run of 65423cb, counted from the start of `.ci/run`, the
+stdcell sets ended at 19 and 25 minutes. The power-down deck and the
+leakage runs at the three corners, new in 65423cb, add about 35 CPU
+minutes, and the co-simulated corner sets, at the lowest priority, ended
+at 37 to 39 minutes instead of about 33. The mismatch samples start only
+when those free their places, and they ended the spec check at 54 minutes.
+A `make plots` run in the work tree shared the cores for 4 of the first 8
+minutes of that run; no other work of the project ran beside the run of
+594eda1. The version before 65423cb took 51.8 and 53.0 min in two
+clean-clone runs.
