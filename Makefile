@@ -76,11 +76,33 @@ rules: layout
 	$(PYTHON_EXE) tools/kit_rules.py build/gds/cdac_side.gds cdac_side > build/gds/kit_rules.txt; \
 		status=$$?; cat build/gds/kit_rules.txt; exit $$status
 
-check: netlists layout logic flow test rules
-	@for config in $(CONFIGS); do \
+# The converter's sign-off is the long one. Every other configuration needs only
+# the netlists and the layout, so it runs while the flow, the tests and the rule
+# script run, into a log of its own that is printed after the converter's report;
+# a missing exit status fails.
+MAIN_CONFIG := signoff/adc.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
+check: netlists layout logic
+	@rm -rf build/check && mkdir -p build/check
+	@for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	status=0; \
+	$(MAKE) --no-print-directory flow test rules || status=1; \
+	if [ $$status = 0 ]; then \
+		echo "signoff run $(MAIN_CONFIG)"; \
+		signoff run $(MAIN_CONFIG) || status=1; \
+	fi; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 
 # SWEEPS OUTSIDE CI
 sweep: netlists logic

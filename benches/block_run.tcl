@@ -117,6 +117,50 @@ proc dac_steps {path} {
     return $steps
 }
 
+# The weights deck split into decks that each move some of the groups, so that they
+# run side by side. A group that does not move in a deck has its request held idle
+# (high); its step there is read but not used. Every group keeps its own moment, so
+# each moving group starts from the same held top plates as in the whole deck.
+set step_group_sets {{8 7 6} {5 4 3} {2 1 0}}
+
+proc step_decks {text} {
+    global step_group_sets
+    set decks {}
+    set part 0
+    foreach groups $step_group_sets {
+        set deck $text
+        for {set k 0} {$k <= 8} {incr k} {
+            if {$k in $groups} continue
+            if {[regsub -line "^vup$k up${k}_src 0 pwl\\(.*\\)\$" $deck "vup$k up${k}_src 0 {vdd}" deck] != 1} {
+                error "the weights deck has no request source for group $k"
+            }
+        }
+        if {[regsub -line {^wrdata dac_steps\.txt steps$} $deck "wrdata dac_steps_$part.txt steps" deck] != 1} {
+            error "the weights deck writes no dac_steps.txt"
+        }
+        lappend decks $deck
+        incr part
+    }
+    return $decks
+}
+
+# dac_steps.txt from the split decks' files, each group's step from the deck that moved it
+proc merge_steps {folder} {
+    global step_group_sets
+    set lines {}
+    set part 0
+    foreach groups $step_group_sets {
+        set values [dac_steps [file join $folder dac_steps_$part.txt]]
+        foreach k $groups {
+            lappend lines "[expr {8 - $k}] [lindex $values [expr {8 - $k}]]"
+        }
+        incr part
+    }
+    set handle [open [file join $folder dac_steps.txt] w]
+    puts $handle [join [lsort -integer -index 0 $lines] "\n"]
+    close $handle
+}
+
 # The leakage deck holds -0.95 V (VINP at 0.025 V, VINN at 0.975 V) through a slow
 # conversion and through the same switching compressed into 40 ns. A loss of held
 # charge towards zero leaves the slow reading above the compressed one. Returns
@@ -148,10 +192,18 @@ proc write_parameters {path entries} {
 # decision flips, which is where the code steps to code_low and code_high.
 # The last comparison only separates an even code from the odd one above it, so
 # each edge is taken at an odd code (997 for the top code 996).
+# The search spans 32 LSB on each side of the edge that the nominal gain puts, in
+# 12 bisections, to 1/64 LSB. A mismatch sample needs that span: its offset
+# moved both edges by up to 14 LSB. At a corner both edges lay within 0.9 LSB of
+# their nominal places, so a corner searches 4 LSB on each side in 9 bisections,
+# to the same 1/64 LSB, and searches the whole span again for an edge found at
+# an end.
 set code_low 15
 set code_high 1009
 set steps 12
 set span_lsb 32.0
+set corner_steps 9
+set corner_span_lsb 4.0
 set nominal_gain 1.025
 set track_start_ns 30.0
 
@@ -161,8 +213,10 @@ proc at {offset} {
     return [expr {$track_start_ns + $offset}]
 }
 
-proc edge_deck {code} {
-    global vdd vcm lsb_ideal steps span_lsb nominal_gain
+proc edge_deck {code {steps ""} {span_lsb ""}} {
+    global vdd vcm lsb_ideal nominal_gain
+    if {$steps eq ""} { set steps $::steps }
+    if {$span_lsb eq ""} { set span_lsb $::span_lsb }
     set state [expr {$code - 1}]
 
     # group k follows bit k+1 of the state; the N half is wired swapped and its group 0 idles
@@ -257,34 +311,64 @@ echo last = $high
     return $text
 }
 
-proc write_edge_decks {} {
-    global code_low code_high
-    write_file edge_low.sp [edge_deck $code_low]
-    write_file edge_high.sp [edge_deck $code_high]
+# An edge deck of the whole span, or of the corner's narrow span
+proc write_edge_deck {deck narrow} {
+    global code_low code_high corner_steps corner_span_lsb
+    set code [expr {$deck eq "edge_low.sp" ? $code_low : $code_high}]
+    if {$narrow} {
+        write_file $deck [edge_deck $code $corner_steps $corner_span_lsb]
+    } else {
+        write_file $deck [edge_deck $code]
+    }
 }
 
-# The two edges from the logs of the edge decks, in volts of differential input
-proc read_edges {} {
+# The edge from the log of an edge deck, in volts of differential input
+proc read_edge {deck} {
     global lsb_ideal
-    set edges {}
-    foreach deck {edge_low.sp edge_high.sp} {
-        set text [read_log $deck]
-        set edge [value $text edge $deck]
-        set first [value $text first $deck]
-        set last [value $text last $deck]
-        if {abs($edge - $first) < 0.1 * $lsb_ideal || abs($edge - $last) < 0.1 * $lsb_ideal} {
-            error "$deck: the edge lies at the end of its search range"
-        }
-        lappend edges $edge
+    set text [read_log $deck]
+    set edge [value $text edge $deck]
+    set first [value $text first $deck]
+    set last [value $text last $deck]
+    if {abs($edge - $first) < 0.1 * $lsb_ideal || abs($edge - $last) < 0.1 * $lsb_ideal} {
+        error "$deck: the edge lies at the end of its search range"
     }
-    return $edges
+    return $edge
+}
+
+# True where the corner's header draws device mismatch
+proc header_mismatch {} {
+    global env
+    set handle [open $env(SIGNOFF_HEADER) r]
+    set text [read $handle]
+    close $handle
+    return [regexp -line {^\.lib\s.*_mismatch\s*$} $text]
 }
 
 proc code_edges {} {
-    write_edge_decks
-    set failed [run_decks {edge_low.sp edge_high.sp}]
+    set decks {edge_low.sp edge_high.sp}
+    set narrow [expr {![header_mismatch]}]
+    foreach deck $decks { write_edge_deck $deck $narrow }
+    set failed [run_decks $decks]
     if {[llength $failed]} {
         error "block run failed: $failed"
     }
-    return [read_edges]
+    set wide {}
+    foreach deck $decks {
+        if {[catch {read_edge $deck} edge($deck)]} {
+            if {!$narrow || ![string match "*end of its search range" $edge($deck)]} {
+                error $edge($deck)
+            }
+            lappend wide $deck
+        }
+    }
+    if {[llength $wide]} {
+        puts "edges searched again over the whole span: $wide"
+        foreach deck $wide { write_edge_deck $deck 0 }
+        set failed [run_decks $wide]
+        if {[llength $failed]} {
+            error "block run failed: $failed"
+        }
+        foreach deck $wide { set edge($deck) [read_edge $deck] }
+    }
+    return [list $edge(edge_low.sp) $edge(edge_high.sp)]
 }

@@ -98,11 +98,11 @@ proc stop {message} {
 # this corner by the project's own block decks, beside the edges and conversions.
 # A power run converts one input and has no model to check. In a mismatch sample
 # the block decks would draw other devices than the conversions, because ngspice
-# draws mismatch in instance order, so the model is checked at the corners only.
-set handle [open $env(SIGNOFF_HEADER) r]
-set mismatch [regexp -line {^\.lib\s.*_mismatch\s*$} [read $handle]]
-close $handle
-set check_model [expr {$single_code eq "" && !$mismatch}]
+# draws mismatch in instance order, so the model is checked at the corners only,
+# and against the co-simulated sets, whose rows judge it; the stdcell set at tt
+# differs from them only in its logic.
+set mismatch [header_mismatch]
+set check_model [expr {$logic eq "cosim" && $single_code eq "" && !$mismatch}]
 set parameter_decks {}
 if {$check_model} {
     write_file steps.sp [reused_deck [file join $root benches dac_weights.sp]]
@@ -112,24 +112,26 @@ if {$check_model} {
 }
 set parameter_runs [start_decks $parameter_decks $directory]
 
-# POWER-DOWN
-# The 1 MS/s power run also takes the converter through power-down with CLK
-# running and back (benches/standby.tcl), in a folder of its own, so that the
-# two longest single runs of the sign-off start together.
-set standby_channel ""
-if {$logic eq "stdcell" && $mode eq "slow" && $single_code ne ""} {
-    set standby_folder [file join $directory standby]
-    file mkdir $standby_folder
-    set env(SIGNOFF_DIR) $standby_folder
-    set standby_channel [open [list |tclsh [file join $root benches standby.tcl] down 2>@1] r]
-    set env(SIGNOFF_DIR) $directory
-}
-
 if {[catch {code_edges} edges]} {
     finish_decks $parameter_runs
     stop $edges
 }
 lassign $edges edge(low) edge(high)
+
+# POWER-DOWN
+# The 1 MS/s power run also takes the converter through power-down with CLK
+# running and back (benches/standby.tcl), in a folder of its own, so that the
+# two longest single runs of the sign-off start together. It places its inputs
+# from this run's code edges, found at the same corner on the same netlists.
+set standby_channel ""
+if {$logic eq "stdcell" && $mode eq "slow" && $single_code ne ""} {
+    set standby_folder [file join $directory standby]
+    file mkdir $standby_folder
+    set env(SIGNOFF_DIR) $standby_folder
+    set env(STANDBY_CODE_EDGES) $edges
+    set standby_channel [open [list |tclsh [file join $root benches standby.tcl] down 2>@1] r]
+    set env(SIGNOFF_DIR) $directory
+}
 if {$single_code ne ""} {
     set codes [list $single_code]
 } elseif {[catch {endpoint::codes $edge(low) $code_low $edge(high) $code_high $inner $span_volts} codes]} {

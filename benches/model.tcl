@@ -198,14 +198,21 @@ echo side_f = \$&side_f
 "
 
 # The settled group steps and the comparator's own offset, from their benches
-write_file steps.sp [deck_of [file join $root benches dac_weights.sp]]
+# The weights deck runs as three decks side by side; it is the longest block run here.
+if {[catch {step_decks [deck_of [file join $root benches dac_weights.sp]]} step_texts]} { fail $step_texts }
+set step_names {}
+foreach text $step_texts {
+    set name steps_[llength $step_names].sp
+    write_file $name $text
+    lappend step_names $name
+}
 set deck [deck_of [file join $root benches comparator_offset.sp]]
 if {![regexp {while count < (\d+)} $deck -> bisections] || $bisections < 14} {
     fail "benches/comparator_offset.sp no longer bisects 14 times or more"
 }
 write_file offset.sp $deck
 
-set decks {noise.sp integration.sp tone.sp steps.sp offset.sp capacitance.sp}
+set decks [concat {noise.sp integration.sp tone.sp} $step_names {offset.sp capacitance.sp}]
 set failed [run_decks $decks $directory]
 if {[llength $failed]} { fail "block runs failed: $failed" }
 foreach deck $decks {
@@ -240,7 +247,7 @@ if {[catch {
     fail $message
 }
 
-if {[catch {dac_steps [file join $directory dac_steps.txt]} steps_v]} { fail $steps_v }
+if {[catch {merge_steps $directory; dac_steps [file join $directory dac_steps.txt]} steps_v]} { fail $steps_v }
 
 # MODEL PARAMETERS
 set parameter_file [file join $directory model_params.txt]

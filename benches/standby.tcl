@@ -51,8 +51,15 @@ switch -- [lindex $argv 0] {
 set aimed_before 300
 set aimed_after 700
 if {$wake} {
-    if {[catch {code_edges} edges]} {
-        stop $edges
+    # The 1 MS/s power run that starts this deck (benches/dc.tcl) hands over its two
+    # code edges, in volts of differential input, found at this corner.
+    if {![info exists env(STANDBY_CODE_EDGES)]} {
+        stop "STANDBY_CODE_EDGES is not set: the power-down deck runs from benches/dc.tcl"
+    }
+    set edges $env(STANDBY_CODE_EDGES)
+    if {[llength $edges] != 2 || ![string is double -strict [lindex $edges 0]] \
+            || ![string is double -strict [lindex $edges 1]]} {
+        stop "STANDBY_CODE_EDGES holds '$edges', not two edges in volts"
     }
     lassign $edges edge_low edge_high
     lassign [endpoint::centres $edge_low $code_low $edge_high $code_high [list $aimed_before $aimed_after]] \

@@ -342,10 +342,10 @@ The figures below come from ``signoff sim`` of the named benches and from
        aimed codes whatever it did with the group weights, Cp, offset or
        droop. A model with C8 1% off still agreed.
      - high
-     - The DC benches measure their corner's group steps (``dac_weights``
-       deck), the comparator offset (``comparator_offset`` deck) and the
-       held-charge loss over a slow conversion (``leakage`` deck) beside
-       the conversions, and run the model on those alone, with noise and
+     - The co-simulated DC benches measure their corner's group steps
+       (``dac_weights`` deck), the comparator offset (``comparator_offset``
+       deck) and the held-charge loss over a slow conversion (``leakage``
+       deck) beside the conversions, and run the model on those alone, with noise and
        mismatch off. Cp/C comes from the sum of the steps. The edges only
        place the inputs.
      - ``model_error_lsb`` in ``dc_fast`` and ``dc_slow``;

@@ -397,3 +397,44 @@ stops is run again at 1e-4. A stdcell deck of the fast set at tt stopped at
 175 ns at 1e-3, on the gate of the P sampler, so the stdcell decks stay at
 1e-4. The stdcell power run at 1 MS/s finished at 1e-3 but read 57.79 uW
 against 58.09 uW.
+
+Corner sets timed out on a slower machine
+-----------------------------------------
+
+The CI run of 146c3c0 ended after 5,392 s with ``signoff/adc.toml`` at
+SIGNOFF FAIL: its spec check failed, and its planted faults passed. The
+commit changed only the README against 594eda1, whose clean-clone run here
+had passed in 4,595 s. The planted faults took 649 s there against 494 s
+here, so that machine ran about 1.3 times slower. In that run of 594eda1
+the co-simulated fast corner sets had taken 43 to 44 minutes of wall time,
+at the lowest priority behind the stdcell runs, against a time-out of 50
+(25 minutes, doubled by ``patience = 2``), and the slow sets 45 to 46
+against 60. The part of the output that CI keeps does not name the failed
+item, so a time-out of those sets is the likely cause, not one read from a
+report.
+
+Fix: the ``minutes`` of ``dc_fast`` and ``dc_slow`` went to 50 and those
+of ``sampler`` to 20, each at least the longest wall time measured here in
+a whole run, so that patience leaves room for a slower machine. The spec
+check also runs less: a corner searches its code edges over 4 LSB on each
+side in 9 bisections instead of 32 LSB in 12, to the same 1/64 LSB (at tt
+both edges came out as before to the microvolt); the power-down deck takes
+the code edges of the 1 MS/s power run that starts it instead of finding
+them again; the stdcell fast set no longer measures model parameters for a
+model figure that no row judged; the model bench runs the weights deck as
+three decks side by side; and ``signoff/cdac.toml`` runs while the flow
+and the tests run.
+
+A larger charge tolerance moved the top plates
+----------------------------------------------
+
+To cut CPU time further, one co-simulated deck of the fast set at tt (two
+conversions) was rerun by hand with ngspice from a ``signoff sim`` run
+folder with larger values of ``chgtol`` (2026-12-26), and the top-plate
+difference at each comparator clock edge compared with the deck as it
+stands. At 1e-13 the deck took 136 s of CPU against 238 s, with the same
+codes, but the difference at the last five decisions moved by up to
+210 uV (0.11 LSB), against 30 uV at 2e-14, which took as long as the
+deck as it stands. At 4e-14 the deck took 198 s and moved it by 63 uV. An
+edge deck at 1e-13 moved the edge of code 15 by 183 uV. The decks keep
+ngspice's default charge tolerance.

@@ -118,8 +118,13 @@ CLK input buffer and port buffers included, as stdcell transistors with the wire
 that the flow extracted.
 
 Each DC bench first finds two code edges (15 and 1009) by bisection on the
-samplers, DAC halves and comparator alone, and places its inputs at code
-centres. The fast set converts the centres of codes 128, 255, 256, 767, 768
+samplers, DAC halves and comparator alone, to 1/64 LSB, and places its
+inputs at code centres. A corner searches 4 LSB on each side of each edge's
+nominal place (9 bisections), and a mismatch sample 32 LSB (12), because
+its offset moved both edges by up to 14 LSB in the clean-clone run of
+594eda1, where the corners' edges lay within 0.9 LSB of their nominal
+places; an edge found at an end of the narrow span is searched again over
+the wide one. The fast set converts the centres of codes 128, 255, 256, 767, 768
 and 896, on both sides of the major carries, and the slow set 256 and 767.
 Its two ends are rounded outward about the converter's own mid-scale until
 they lie at least 1.90 V apart at the pins (95% of the 2.0 Vpp full scale),
@@ -171,9 +176,9 @@ clamped down the SAR's decision tree (`tools/linearity.tcl`), because a
 level that falls outside the range left by the earlier decisions moves no
 input.
 
-The DC benches run the same model on their own inputs, with noise and
-mismatch off and with parameters measured at their own corner beside the
-conversions: the group steps (`dac_weights` deck), the comparator offset
+The co-simulated DC benches run the same model on their own inputs, with
+noise and mismatch off and with parameters measured at their own corner
+beside the conversions: the group steps (`dac_weights` deck), the comparator offset
 (`comparator_offset` deck) and the held-charge loss over a slow conversion
 (`leakage` deck). Their two code edges place the inputs and nothing else,
 and `model_error_lsb` is the largest code difference over the set.
