@@ -414,8 +414,10 @@ item, so a time-out of those sets is the likely cause, not one read from a
 report.
 
 Fix: the ``minutes`` of ``dc_fast`` and ``dc_slow`` went to 50 and those
-of ``sampler`` to 20, each at least the longest wall time measured here in
-a whole run, so that patience leaves room for a slower machine. The spec
+of ``sampler`` to 20. Doubled by patience, every bench's time-out is at
+least 1.75 times the longest wall time of its runs in the clean-clone run
+of c58889a (2026-12-26), where the slow corner sets took 56 minutes and
+the fast ones 53. The spec
 check also runs less: a corner searches its code edges over 4 LSB on each
 side in 9 bisections instead of 32 LSB in 12, to the same 1/64 LSB (at tt
 both edges came out as before to the microvolt); the power-down deck takes

@@ -304,53 +304,65 @@ have nothing to judge (`make rules`, 2026-12-24).
 | `dac_settling` | both DAC halves, each behind its sampler: C8 step, C7 step one cycle later, reset | `dac_c8_settle_ns`, `dac_c7_settle_ns`, `dac_reset_settle_ns` | 66 s |
 | `dac_weights` | both DAC halves, each group moved alone, reltol 1e-6 | group steps and errors, `systematic_dnl_lsb` | 83 s |
 | `leakage` | samplers and DAC halves, slow-mode switching at both paces | `leak_error_mv` | 50 s a sample at ff_hot, 8 samples |
-| `model` | block runs for the model's parameters, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp`, HD2 and HD3 of the fit and of the model, `distortion_agreement_db` | 207 s a run, two runs at tt |
+| `model` | block runs for the model's parameters, the weights deck as three decks side by side, then the model in Icarus | `dnl_yield_pct`, `systematic_dnl_lsb`, `sndr_db`, `sfdr_db`, `full_scale_vpp`, HD2 and HD3 of the fit and of the model, `distortion_agreement_db` | about 410 s a run, two runs at tt |
 | `logic` | the RTL and its mapped netlist around the model, Icarus | `failures`, `reset_unknowns` | 4 s |
 | `flow` | reads the build's flow run | `route_violations`, setup and hold slack at both corners | 1 s (the flow run itself about 100 s) |
-| `dc_fast_stdcell` | block runs for two code edges and the model's parameters, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by pin and by block, `model_error_lsb` | 58 min |
-| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511, no model; beside it, two more code edges and the whole converter taken into power-down in a conversion, held there with CLK running and converting again (`benches/standby.sp`) | `power_uw` and its split by pin and by block, `standby_power_uw` and its split, `power_down_errors`, `wake_latency_ns` | 20 min, and about 20 min for the power-down deck in a run that shared the cores |
+| `dc_fast_stdcell` | block runs for two code edges, then the whole converter with the flow's netlist as stdcell transistors, 8 inputs | `endpoint_error_lsb`, `power_uw` and its split by pin and by block | 88 min |
+| `dc_slow_stdcell` | the same at 1 MS/s, one input at code 511; beside it, on the same two code edges, the whole converter taken into power-down in a conversion, held there with CLK running and converting again (`benches/standby.sp`) | `power_uw` and its split by pin and by block, `standby_power_uw` and its split, `power_down_errors`, `wake_latency_ns` | 63 min, 29 of them the power-down deck |
 | `standby` | the whole converter with the flow's netlist in power-down with CLK stopped (`benches/power_down_leakage.sp`) | `leakage_uw`, `leakage_logic_uw` | about 5 min in a run that shared the cores |
-| `dc_fast` | block runs, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 14.6 min |
-| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 16.0 min |
+| `dc_fast` | block runs, then the whole converter with co-simulated logic, 8 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 27 min, and 23 min a mismatch sample (3 samples) |
+| `dc_slow` | the same at 1 MS/s, 4 inputs | `endpoint_error_lsb`, `cp_ratio_pct`, `model_error_lsb` | 29 min |
 
 The CPU column is the user time of one `signoff sim` of the bench at tt
 (the leakage bench at ff_hot, its only corner), summed over the parallel
 ngspice runs of the command benches, each run alone on the 8 cores
-(2026-12-25). The co-simulated conversion decks use KLU at reltol 5e-4,
-which kept every code and moved the top-plate difference at each decision
-by less than 15 uV against reltol 1e-4, on a third fewer Newton
-iterations. A deck that stops with "timestep too small" at 5e-4 is run
-again at 1e-4, and the bench says so. The stdcell decks use KLU at
-reltol 1e-4, which gave the same codes, edges and power as the default
-solver (see the design failures). The co-simulated decks start at the
-lowest priority (nice 19), so that the stdcell runs, the longest single
-processes, keep their cores while everything else shares the rest. Each
-bench's `minutes` in `signoff/adc.toml` is about its measured wall time in
-a loaded run, and `patience = 2` doubles it, so a time-out means a run that
-hangs.
+(2026-12-25). The model and DC benches were run again at c58889a
+(2026-12-26), two or three benches side by side; 1, 4, 8 and 16 copies of
+one three-step edge deck side by side took 50, 47, 54 and 53 s of CPU
+each. The co-simulated conversion decks use KLU at reltol 5e-4, which kept
+every code and moved the top-plate difference at each decision by less
+than 15 uV against reltol 1e-4, on a third fewer Newton iterations. A deck
+that stops with "timestep too small" at 5e-4 is run again at 1e-4, and the
+bench says so. The stdcell decks use KLU at reltol 1e-4, which gave the
+same codes, edges and power as the default solver (see the design
+failures). The co-simulated decks start at the lowest priority (nice 19),
+so that the stdcell runs, the longest single processes, keep their cores
+while everything else shares the rest. A larger charge tolerance
+(`chgtol`) halved the co-simulated decks but moved the top-plate
+difference at the last decisions by up to 0.11 LSB, so it is not used (see
+the design failures). Each bench's `minutes` in `signoff/adc.toml`,
+doubled by `patience = 2`, is at least 1.75 times the longest wall time
+that its runs took in the clean-clone run of c58889a (56 minutes for the
+slow corner sets), so that a machine a third slower still has room and a
+time-out means a run that hangs. The CI run of 146c3c0, on a machine about
+1.3 times slower, most likely ran the co-simulated fast corner sets into
+their earlier time-out of 50 minutes (see the design failures).
 
-The newest `.ci/run` on a clean clone took 76.6 min of wall time on 8 cores
-(4,595 s, commit 594eda1, 2026-12-26, rc 0). Its `signoff/adc.toml` spec
-check took 3,842 s, its six planted faults 494 s and `signoff/cdac.toml`
-about 2.3 min; its CPU time was not measured. That commit changed only the
-docs against 65423cb, whose clean-clone run took 62.8 min (3,769 s,
-2026-12-25, the run behind the results table) and 436 minutes of CPU time,
-user and system: the spec check took 3,180 s, the planted faults 397 s and
-`signoff/cdac.toml` about 1.5 min, and the build, the tests and the rule
-script the rest. The same work thus ran a fifth slower on the second day.
-Both runs are above the 60 minute target, and CI has 120. The
-spec check keeps all 8 cores busy until its last few minutes, so its time
-is about its CPU time over eight, and the DC sets on transistors hold it
-up: the two stdcell sets at tt, with the power-down deck beside the 1 MS/s
-run (about 100 CPU minutes), the co-simulated fast and slow sets at three
-corners (about 92) and the three mismatch samples of the fast set (about
-35). In the run of 65423cb, counted from the start of `.ci/run`, the
-stdcell sets ended at 19 and 25 minutes. The power-down deck and the
-leakage runs at the three corners, new in 65423cb, add about 35 CPU
-minutes, and the co-simulated corner sets, at the lowest priority, ended
-at 37 to 39 minutes instead of about 33. The mismatch samples start only
-when those free their places, and they ended the spec check at 54 minutes.
-A `make plots` run in the work tree shared the cores for 4 of the first 8
-minutes of that run; no other work of the project ran beside the run of
-594eda1. The version before 65423cb took 51.8 and 53.0 min in two
-clean-clone runs.
+The newest `.ci/run` on a clean clone, of c58889a on 2026-12-26, took 86.4
+min of wall time on 8 cores (5,185 s, rc 0) and 643 minutes of CPU time,
+user and system. The build, the tests and the rule script took 2.3
+minutes, and `signoff/cdac.toml`, beside them, ended 2.6 minutes after the
+start (SIGNOFF PASS); the `signoff/adc.toml` spec check took 4,604 s and
+its six planted faults 444 s (SIGNOFF OPEN, `standby_power` alone). That
+is above the 60 minute target; CI has 120. Counted from the start of
+`.ci/run`, the stdcell sets at tt ended at 26 and 35 minutes, the
+co-simulated corner sets, at the lowest priority, at 55 to 58, and the
+three mismatch samples of the fast set, which start only when those free
+their places, at 78 to 79. The load average stood above 8 at each of five
+looks during the spec check, so its time is about its CPU time over eight,
+and the DC sets on transistors hold it up: at tt the stdcell fast set
+takes 88 CPU minutes, the stdcell slow set with the power-down deck 63, a
+co-simulated fast set 27, a slow set 29 and a mismatch sample of the fast
+set 23 (the bench table), and the co-simulated sets run at three corners.
+By those deck times, what c58889a changed takes about 20 CPU minutes from
+the spec check, and the model bench that a planted fault reruns at three
+corners in turn now runs its weights deck in three parts. Before c58889a
+the clean-clone work took 76.6 min (4,595 s, spec check 3,842 s, faults
+494 s) at 594eda1 earlier on 2026-12-26, and 62.8 min with 436 CPU minutes
+at 65423cb on 2026-12-25, so this machine gave the decks about half as
+much CPU time again on the second day, and its wall time changed by up to
+a fifth from run to run. No other work of the project ran beside the run
+of c58889a. Of the solver settings tried for shorter decks, a larger
+charge tolerance lost accuracy (see the design failures), and KLU found
+the same edge on one edge deck in 8% less CPU; the edge decks do not use
+it yet.
