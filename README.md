@@ -338,31 +338,38 @@ time-out means a run that hangs. The CI run of 146c3c0, on a machine about
 1.3 times slower, most likely ran the co-simulated fast corner sets into
 their earlier time-out of 50 minutes (see the design failures).
 
-The newest `.ci/run` on a clean clone, of c58889a on 2026-12-26, took 86.4
-min of wall time on 8 cores (5,185 s, rc 0) and 643 minutes of CPU time,
-user and system. The build, the tests and the rule script took 2.3
-minutes, and `signoff/cdac.toml`, beside them, ended 2.6 minutes after the
-start (SIGNOFF PASS); the `signoff/adc.toml` spec check took 4,604 s and
-its six planted faults 444 s (SIGNOFF OPEN, `standby_power` alone). That
-is above the 60 minute target; CI has 120. Counted from the start of
-`.ci/run`, the stdcell sets at tt ended at 26 and 35 minutes, the
-co-simulated corner sets, at the lowest priority, at 55 to 58, and the
-three mismatch samples of the fast set, which start only when those free
-their places, at 78 to 79. The load average stood above 8 at each of five
-looks during the spec check, so its time is about its CPU time over eight,
-and the DC sets on transistors hold it up: at tt the stdcell fast set
-takes 88 CPU minutes, the stdcell slow set with the power-down deck 63, a
-co-simulated fast set 27, a slow set 29 and a mismatch sample of the fast
-set 23 (the bench table), and the co-simulated sets run at three corners.
-By those deck times, what c58889a changed takes about 20 CPU minutes from
-the spec check, and the model bench that a planted fault reruns at three
-corners in turn now runs its weights deck in three parts. Before c58889a
-the clean-clone work took 76.6 min (4,595 s, spec check 3,842 s, faults
-494 s) at 594eda1 earlier on 2026-12-26, and 62.8 min with 436 CPU minutes
-at 65423cb on 2026-12-25, so this machine gave the decks about half as
-much CPU time again on the second day, and its wall time changed by up to
-a fifth from run to run. No other work of the project ran beside the run
-of c58889a. Of the solver settings tried for shorter decks, a larger
-charge tolerance lost accuracy (see the design failures), and KLU found
-the same edge on one edge deck in 8% less CPU; the edge decks do not use
-it yet.
+The newest `.ci/run` on a clean clone, of 39df28f on 2026-12-26, which
+changed only the docs and a comment against c58889a, took 70.0 min of wall
+time on 8 cores (4,200 s, rc 0) and 520 minutes of CPU time, user and
+system: the `signoff/adc.toml` spec check took 3,735 s and its six planted
+faults 327 s (SIGNOFF OPEN, standby_power alone), and `signoff/cdac.toml`
+read SIGNOFF PASS. That is above the 60 minute target, and CI has 120; no
+other work of the project ran beside it.
+
+The clean-clone run of c58889a, earlier on 2026-12-26, took 86.4 min of
+wall time on 8 cores (5,185 s, rc 0) and 643 minutes of CPU time, user and
+system. The build, the tests and the rule script took 2.3 minutes, and
+`signoff/cdac.toml`, beside them, ended 2.6 minutes after the start
+(SIGNOFF PASS); the `signoff/adc.toml` spec check took 4,604 s and its six
+planted faults 444 s (SIGNOFF OPEN, `standby_power` alone). That is above
+the 60 minute target; CI has 120. Counted from the start of `.ci/run`, the
+stdcell sets at tt ended at 26 and 35 minutes, the co-simulated corner
+sets, at the lowest priority, at 55 to 58, and the three mismatch samples
+of the fast set, which start only when those free their places, at 78 to
+79. The load average stood above 8 at each of five looks during the spec
+check, so its time is about its CPU time over eight, and the DC sets on
+transistors hold it up: at tt the stdcell fast set takes 88 CPU minutes,
+the stdcell slow set with the power-down deck 63, a co-simulated fast set
+27, a slow set 29 and a mismatch sample of the fast set 23 (the bench
+table), and the co-simulated sets run at three corners. By those deck
+times, what c58889a changed takes about 20 CPU minutes from the spec
+check, and the model bench that a planted fault reruns at three corners in
+turn now runs its weights deck in three parts. Before c58889a the
+clean-clone work took 76.6 min (4,595 s, spec check 3,842 s, faults 494 s)
+at 594eda1 earlier on 2026-12-26, and 62.8 min with 436 CPU minutes at
+65423cb on 2026-12-25, so this machine gave the decks about half as much
+CPU time again on the second day, and its wall time changed by up to a
+fifth from run to run. No other work of the project ran beside the run of
+c58889a. Of the solver settings tried for shorter decks, a larger charge
+tolerance lost accuracy (see the design failures), and KLU found the same
+edge on one edge deck in 8% less CPU; the edge decks do not use it yet.
